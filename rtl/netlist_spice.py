@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# netlist_spice.py   gate netlist to SPICE subcircuit of kit cells
+# ------------------------------------------------------------------------------
+"""Write the synthesised sar_logic netlist as a SPICE subcircuit.
+
+Usage: netlist_spice.py NETLIST.v CELLS.spice OUTPUT.spice
+"""
+
+import re
+import sys
+from pathlib import Path
+
+TOP = "sar_logic"
+PORTS = (
+    ["CLK", "RST_N", "START", "MODE", "DOUT", "SAMPLE", "STROBE", "FAST"]
+    + [f"CTLP{bit}" for bit in range(16, -1, -1)]
+    + [f"CTLN{bit}" for bit in range(16, -1, -1)]
+    + [f"D{bit}" for bit in range(9, -1, -1)]
+    + ["READY", "VDD", "VSS"]
+)
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+
+IDENT = r"(?:\\\S+|[A-Za-z_][\w$]*)(?:\s*\[\d+\])?"
+
+
+# ------------------------------------------------------------------------------
+# Kit pin order
+# ------------------------------------------------------------------------------
+
+def read_pin_order(path):
+    order = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            order[fields[1]] = fields[2:]
+    return order
+
+
+# ------------------------------------------------------------------------------
+# Verilog reader
+# ------------------------------------------------------------------------------
+
+def bit_name(text):
+    """Return a bit as NAME or NAME[INDEX], without escapes or spaces."""
+    text = text.strip()
+    if re.fullmatch(r"\d*'[bBhHdD]\w+", text):
+        raise ValueError(f"constant {text} on a pin; map it to a tie cell first")
+    match = re.fullmatch(r"\\?(\S+?)\s*(\[\d+\])?", text)
+    if not match:
+        raise ValueError(f"cannot read net {text!r}")
+    return match.group(1) + (match.group(2) or "")
+
+
+def read_netlist(path):
+    text = re.sub(r"/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    body = re.search(rf"\bmodule\s+{TOP}\s*\([^()]*\)\s*;(.*?)\bendmodule\b", text, re.S)
+    if not body:
+        raise ValueError(f"module {TOP} not found in {path}")
+
+    widths = {}
+    instances = []
+    aliases = []
+    for statement in body.group(1).split(";"):
+        statement = statement.strip()
+        if not statement:
+            continue
+        declaration = re.fullmatch(
+            r"(input|output|inout|wire)\s*(\[(\d+):(\d+)\])?\s*(.+)", statement, re.S)
+        if declaration:
+            if declaration.group(1) != "wire":
+                width = (int(declaration.group(3)), int(declaration.group(4))) \
+                    if declaration.group(2) else None
+                widths[bit_name(declaration.group(5))] = width
+            continue
+        alias = re.fullmatch(rf"assign\s+({IDENT})\s*=\s*({IDENT})", statement, re.S)
+        if alias:
+            aliases.append((bit_name(alias.group(1)), bit_name(alias.group(2))))
+            continue
+        instance = re.fullmatch(r"(\S+)\s+(\\\S+|\S+)\s*\((.*)\)", statement, re.S)
+        if instance and instance.group(1).startswith("sky130_"):
+            pins = {}
+            for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", instance.group(3)):
+                pins[pin] = bit_name(net) if net.strip() else None
+            instances.append((instance.group(1), instance.group(2).lstrip("\\"), pins))
+            continue
+        raise ValueError(f"unexpected statement in {path}: {statement[:80]!r}")
+    return widths, instances, aliases
+
+
+# ------------------------------------------------------------------------------
+# Net naming
+# ------------------------------------------------------------------------------
+
+def port_bits(widths):
+    """Map each Verilog port bit to its flattened SPICE port name."""
+    bits = {}
+    for name, width in widths.items():
+        if width is None:
+            bits[name] = name
+        else:
+            high, low = max(width), min(width)
+            for index in range(low, high + 1):
+                bits[f"{name}[{index}]"] = f"{name}{index}"
+    return bits
+
+
+def spice_name(net):
+    name = re.sub(r"[^\w]", "_", net.replace("[", "_").replace("]", ""))
+    return name.strip("_") or "net"
+
+
+def resolve_nets(ports, instances, aliases):
+    """Give every Verilog bit one SPICE net, keeping port names."""
+    parent = {}
+
+    def find(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for left, right in aliases:
+        a, b = find(left), find(right)
+        if a == b:
+            continue
+        if a in ports and b in ports:
+            raise ValueError(f"ports {left} and {right} are shorted; a buffer is needed")
+        if a in ports:
+            parent[b] = a
+        else:
+            parent[a] = b
+
+    names = {}
+    used = set(PORTS)
+    nets = {net for _, _, pins in instances for net in pins.values() if net}
+    nets |= {net for pair in aliases for net in pair}
+    for net in sorted(nets):
+        root = find(net)
+        if root in names:
+            names[net] = names[root]
+            continue
+        if root in ports:
+            name = ports[root]
+        else:
+            name = base = "n_" + spice_name(root)
+            suffix = 1
+            while name in used:
+                suffix += 1
+                name = f"{base}_{suffix}"
+        used.add(name)
+        names[root] = names[net] = name
+    return names
+
+
+# ------------------------------------------------------------------------------
+# SPICE writer
+# ------------------------------------------------------------------------------
+
+def write_spice(netlist, cells, output):
+    widths, instances, aliases = read_netlist(netlist)
+    ports = port_bits(widths)
+    missing = set(PORTS) - set(ports.values()) - {"VDD", "VSS"}
+    if missing:
+        raise ValueError(f"ports missing from {netlist}: {sorted(missing)}")
+    order = read_pin_order(cells)
+    names = resolve_nets(ports, instances, aliases)
+
+    connected = set()
+    lines = []
+    for cell, instance, pins in sorted(instances, key=lambda item: item[1]):
+        if cell not in order:
+            raise ValueError(f"cell {cell} is not in {cells}")
+        nodes = []
+        for pin in order[cell]:
+            if pin in SUPPLY:
+                nodes.append(SUPPLY[pin])
+            elif pins.get(pin):
+                nodes.append(names[pins[pin]])
+            else:
+                nodes.append(f"nc_{spice_name(instance)}_{pin}")
+        unknown = set(pins) - set(order[cell])
+        if unknown:
+            raise ValueError(f"{instance}: pins {sorted(unknown)} not on {cell}")
+        connected.update(names[net] for net in pins.values() if net)
+        lines.append(f"X{spice_name(instance)} {' '.join(nodes)} {cell}")
+
+    floating = [port for port in PORTS[:-2] if port not in connected]
+    if floating:
+        raise ValueError(f"ports not connected to any cell: {floating}")
+
+    header = [
+        "* " + "-" * 78,
+        f"* {Path(output).name}   sar_logic as sky130_fd_sc_hd cells",
+        "* " + "-" * 78,
+        f"* Generated by rtl/netlist_spice.py from {netlist}. Do not edit.",
+        "* The kit's cell subcircuits are not included here.",
+        "",
+    ]
+    port_lines = [" ".join(PORTS[index:index + 12]) for index in range(0, len(PORTS), 12)]
+    subckt = [f".subckt {TOP} {port_lines[0]}"] + [f"+ {line}" for line in port_lines[1:]]
+    text = "\n".join(header + subckt + lines + [f".ends {TOP}", ""])
+    Path(output).write_text(text)
+    return len(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        sys.exit(__doc__.strip())
+    count = write_spice(argv[1], argv[2], argv[3])
+    print(f"{argv[3]}: {count} cells")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
