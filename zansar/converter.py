@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------
+# converter.py   eight conversions of the whole converter on transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import capture, report
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# eight inputs across 90% of full scale, in an order with large steps
+LEVELS = [-0.116, 0.810, -0.579, 0.347, -0.810, 0.116, 0.579, -0.347]
+
+# clock period, MODE level, print step and largest time step
+MODES = {
+    "fast": (62.5e-9, 0, 1e-9, 2e-9),
+    "quiet": (250e-9, 1, 2e-9, 5e-9),
+}
+
+VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(xdut.sample) v(inp) v(inn)"
+MEASURES = ("power_uw", "ref_uw")
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^\w+\s*=\s*failed", re.I | re.M)
+
+
+def deck(mode, index, header, netlist):
+    """Deck of one conversion, from reset, of input LEVELS[index] after LEVELS[index - 1]."""
+    period, level, step, largest = MODES[mode]
+    start = 4.5 * period
+    stop = start + 16.5 * period
+    return f"""* {mode} conversion {index + 1} of {len(LEVELS)}
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/cells/zansar.spice"
+.param period={period:g} mode={level} vprev={LEVELS[index - 1]} vnext={LEVELS[index]}
+.include "{ROOT}/benches/conversion.inc"
+
+.tran {step:g} {stop:g} 0 {largest:g}
+.meas tran idd  avg i(vdd)      from={start:g} to={start + 16 * period:g}
+.meas tran iref avg i(vref_src) from={start:g} to={start + 16 * period:g}
+.meas tran power_uw param='-idd*vdd*1e6'
+.meas tran ref_uw   param='-iref*0.9*1e6'
+
+.control
+set num_threads=1
+run
+linearize {VECTORS}
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt {VECTORS}
+* end here, or batch mode runs the analysis again
+quit
+.endc
+.end
+"""
+
+
+def measures(log):
+    """The power measures printed in an ngspice log; a missing one is an error."""
+    found = {}
+    for name in MEASURES:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        try:
+            found[name] = float(match[1])
+        except (TypeError, ValueError):
+            raise capture.CaptureError(f"the log gives no value for {name}") from None
+    return found
+
+
+def simulate(folder, text, ngspice="ngspice"):
+    """Run one deck in its folder and return its log; any ngspice error raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "conversion.sp").write_text(text)
+    done = subprocess.run([ngspice, "-b", "conversion.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "conversion.log").write_text(done.stdout)
+    if done.returncode != 0 or ERRORS.search(done.stdout):
+        raise RuntimeError(f"ngspice failed in {folder}; see conversion.log")
+    return done.stdout
+
+
+def run(mode, folder, header, netlist, vdd, jobs=4, ngspice="ngspice"):
+    """Simulate the eight conversions and return the figures as (name, value)."""
+
+    def one(index):
+        place = folder / f"conversion{index + 1}"
+        log = simulate(place, deck(mode, index, header, netlist), ngspice)
+        found = report.conversions(place / "conversion.txt", vdd)
+        if len(found) != 1:
+            raise capture.CaptureError(f"{place}: {len(found)} codes, not one")
+        return found[0], measures(log)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, range(len(LEVELS))))
+    lines = report.fit_figures([pair for pair, _ in results])
+    for name in MEASURES:
+        lines.append((name, sum(power[name] for _, power in results) / len(results)))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zansar.converter", description="Eight DC conversions of zansar on transistors.")
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
+    args = parser.parse_args(argv)
+    try:
+        folder, header, netlist = (os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"zansar.converter: the sign-off environment is incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        lines = run(args.mode, Path(folder), header, netlist, vdd, args.jobs)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"zansar.converter: {error}", file=sys.stderr)
+        return 1
+    report.print_figures(lines)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# report.py   codes, inputs and straight-line fit of converter runs
+# ------------------------------------------------------------------------------
+
+from . import capture, fit
+
+BITS = [f"d{index}" for index in range(9, -1, -1)]
+FULL_SCALE = 1.8
+CODES = 1024
+READ_DELAY = 5e-9
+
+
+def conversions(path, vdd):
+    """(input, code) of every conversion in a wrdata table of one run."""
+    time, vectors = capture.read_table(path)
+    wanted = BITS + ["ready", "sample", "inp", "inn"]
+    if missing := [name for name in wanted if name not in vectors]:
+        raise capture.CaptureError(f"{path}: no vector {', '.join(missing)}")
+    found = capture.codes(time, [vectors[name] for name in BITS], vectors["ready"], vdd, READ_DELAY)
+    edges = [edge for edge, _ in found]
+    inputs = capture.sampled_inputs(time, vectors["sample"], vectors["inp"] - vectors["inn"], vdd, edges)
+    return [(volts, code) for volts, (_, code) in zip(inputs, found)]
+
+
+def fit_figures(pairs):
+    """Figures of a set of conversions, as (name, value): codes, inputs, gain, midscale and fit."""
+    inputs = [volts for volts, _ in pairs]
+    codes = [code for _, code in pairs]
+    slope, intercept, residuals = fit.straight_line(inputs, codes)
+    lines = [("conversions", len(codes))]
+    lines += [(f"code{index + 1}", code) for index, code in enumerate(codes)]
+    lines += [(f"vin{index + 1}_mv", 1e3 * volts) for index, volts in enumerate(inputs)]
+    lines += [("gain", slope * FULL_SCALE / CODES), ("midscale_code", intercept)]
+    lines.append(("fit_lsb", float(max(abs(residuals)))))
+    return lines
+
+
+def print_figures(lines):
+    """Print figures as the sign-off tool reads them, one 'name = value' a line."""
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
