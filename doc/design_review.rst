@@ -74,7 +74,7 @@ section 2.
        the converter bench runs each conversion from reset in its own
        single-thread ngspice run, two at a time a corner.
      - The back-to-back deck and the split bench agree within one code
-       (converter bench design-failure note). The split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores.
+       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim and under the 60-minute bound; a looser tolerance for the converter runs was tried and not kept.
    * - DR8
      - At 90% of full scale the end of a decision drives one input device into
        triode, and about 2 mV reaches the top plates.
@@ -125,6 +125,12 @@ The figures of section 1 come from these runs, all on the schematic.
    * - ``signoff sim signoff/zansar.toml adc_fast --corner tt`` with the split
        bench, four runs at a time, before it was set to two runs at a time
      - the 5.5 minutes of DR7
+   * - ``bash .ci/run`` on a clean clone of commit 2a3c4e4, and ``signoff
+       sim`` of adc_fast at the four corners and adc_quiet at tt with the
+       converter runs at a relative tolerance of 1e-3, an edit of the
+       converter bench that was not committed
+     - the 41 minutes of DR7, and the codes that rejected the looser
+       tolerance (converter bench design-failure note)
    * - ``signoff sim`` of the shortest benches and adc_fast, outside CI, with
        two corners added in a copy of the configuration (ss devices with low
        passives at -40 C, ff devices with high passives at 125 C, both at

@@ -57,7 +57,7 @@ The kickback rows miss because of differential spikes shorter than 1 ns at the s
 | ff_hot | 443, 989, 170, 716, 34, 580, 853, 307 | 0.13 | 1.036 | 55.2 | 0.66 |
 | tt, quiet mode | 444, 985, 173, 715, 38, 579, 850, 308 | 0.59 | 1.028 | 10.1 | 0.48 |
 
-The whole CI run took 19 minutes on 8 cores. One comparator row fails outside CI, where the passives cross the transistors (t0_fast is 0.689 at ff devices with high passives, 1.62 V and 125 C), and it is listed in `signoff/pending`. The design review's findings and the runs that answer them are in `doc/design_review.rst`.
+The CI run on a clean clone of commit 2a3c4e4, whose circuits, benches and configuration are those of this commit, took 41 minutes on 8 cores, above the 30-minute aim and under the 60-minute bound, because one conversion takes twice the CPU time on this machine that it took on the machine of the first measurement (converter bench design-failure note). One comparator row fails outside CI, where the passives cross the transistors (t0_fast is 0.689 at ff devices with high passives, 1.62 V and 125 C), and it is listed in `signoff/pending`. The design review's findings and the runs that answer them are in `doc/design_review.rst`.
 
 ## 3. Pins
 
