@@ -25,7 +25,7 @@ CI time on a slower machine
 ---------------------------
 
 The figures above were measured on the machine of the first design work. On
-the machine of a later session, ``bash .ci/run`` on a clean clone of commit
+a later, slower machine, ``bash .ci/run`` on a clean clone of commit
 2a3c4e4 took 41 minutes of wall time and 312 minutes of CPU time on 8 cores,
 with the same codes and figures at every corner. One fast conversion at tt,
 run alone in the sign-off's ngspice set-up, took 5.3 minutes of one core
