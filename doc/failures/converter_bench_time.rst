@@ -29,7 +29,8 @@ a later, slower machine, ``bash .ci/run`` on a clean clone of commit
 2a3c4e4 took 41 minutes of wall time and 312 minutes of CPU time on 8 cores,
 with the same codes and figures at every corner. One fast conversion at tt,
 run alone in the sign-off's ngspice set-up, took 5.3 minutes of one core
-there, against 2.7 minutes on the first machine. The converter benches take
+there, against about 2.7 minutes a conversion, four at a time, on the first
+machine. The converter benches take
 nearly all of the CPU time, so the run is bound by the cores, and it stays
 above the 30-minute aim and under the 60-minute bound.
 
