@@ -89,3 +89,34 @@ def test_main_needs_the_signoff_environment(monkeypatch):
     for name in ("DIR", "HEADER", "NETLIST", "VDD"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert converter.main(["fast"]) == 2
+
+
+def test_main_passes_the_environment_and_prints_the_figures(monkeypatch, capsys, tmp_path):
+    seen = []
+
+    def stand_in_run(mode, folder, header, netlist, vdd, jobs):
+        seen.append((mode, folder, header, netlist, vdd, jobs))
+        return [("fit_lsb", 0.5)]
+
+    monkeypatch.setattr(converter, "run", stand_in_run)
+    for name, value in (("DIR", str(tmp_path)), ("HEADER", "/h"), ("NETLIST", "/n"), ("VDD", "1.62")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert converter.main(["quiet", "--jobs", "3"]) == 0
+    assert seen == [("quiet", tmp_path, "/h", "/n", 1.62, 3)]
+    assert capsys.readouterr().out == "fit_lsb = 0.5\n"
+
+
+def test_main_fails_on_a_garbled_supply(monkeypatch, tmp_path):
+    for name, value in (("DIR", str(tmp_path)), ("HEADER", "/h"), ("NETLIST", "/n"), ("VDD", "high")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert converter.main(["fast"]) == 2
+
+
+def test_main_fails_when_a_run_fails(monkeypatch, tmp_path):
+    def failing_run(*args):
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(converter, "run", failing_run)
+    for name, value in (("DIR", str(tmp_path)), ("HEADER", "/h"), ("NETLIST", "/n"), ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert converter.main(["fast"]) == 1

@@ -2,7 +2,6 @@
 # burst.py   figures of the back-to-back converter deck
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,23 +10,16 @@ from . import report
 CONVERSIONS = 8
 
 
+def figures(values):
+    """Fit of the back-to-back conversions in the deck's table."""
+    pairs = report.conversions(Path(values["DIR"]) / "conversions.txt", values["VDD"])
+    if len(pairs) != CONVERSIONS:
+        raise ValueError(f"{len(pairs)} conversions were read, not {CONVERSIONS}")
+    return report.fit_figures(pairs)
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"zansar.burst: the sign-off environment is incomplete: {error}", file=sys.stderr)
-        return 2
-    try:
-        pairs = report.conversions(folder / "conversions.txt", vdd)
-        if len(pairs) != CONVERSIONS:
-            raise ValueError(f"{len(pairs)} conversions were read, not {CONVERSIONS}")
-        lines = report.fit_figures(pairs)
-    except (OSError, ValueError) as error:
-        print(f"zansar.burst: {error}", file=sys.stderr)
-        return 1
-    report.print_figures(lines)
-    return 0
+    return report.command("zansar.burst", ("DIR", "VDD"), figures)
 
 
 if __name__ == "__main__":

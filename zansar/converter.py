@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -108,20 +107,9 @@ def main(argv=None):
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
-    try:
-        folder, header, netlist = (os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"zansar.converter: the sign-off environment is incomplete: {error}", file=sys.stderr)
-        return 2
-    try:
-        lines = run(args.mode, Path(folder), header, netlist, vdd, args.jobs)
-    except (OSError, RuntimeError, ValueError) as error:
-        print(f"zansar.converter: {error}", file=sys.stderr)
-        return 1
-    report.print_figures(lines)
-    return 0
-
+    return report.command("zansar.converter", ("DIR", "HEADER", "NETLIST", "VDD"),
+                          lambda env: run(args.mode, Path(env["DIR"]), env["HEADER"], env["NETLIST"],
+                                          env["VDD"], args.jobs))
 
 if __name__ == "__main__":
     sys.exit(main())

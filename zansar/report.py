@@ -2,6 +2,9 @@
 # report.py   codes, inputs and straight-line fit of converter runs
 # ------------------------------------------------------------------------------
 
+import os
+import sys
+
 from . import capture, fit
 
 BITS = [f"d{index}" for index in range(9, -1, -1)]
@@ -39,3 +42,23 @@ def print_figures(lines):
     """Print figures as the sign-off tool reads them, one 'name = value' a line."""
     for name, value in lines:
         print(f"{name} = {value:.6g}")
+
+
+def command(prog, names, work):
+    """Main of a command bench: work(values) of the sign-off's SIGNOFF_<name>
+    variables (VDD as a number) gives the figures to print. Returns 2 when a
+    variable is missing or garbled and 1 when the work fails."""
+    try:
+        values = {name: os.environ[f"SIGNOFF_{name}"] for name in names}
+        if "VDD" in values:
+            values["VDD"] = float(values["VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"{prog}: the sign-off environment is incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        lines = work(values)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    print_figures(lines)
+    return 0
