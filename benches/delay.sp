@@ -20,6 +20,10 @@ RBIAS  vddb  ibias  10Meg
 CBIAS  ibias 0      1p
 XBIAS  ibias vbn vss bias
 
+VREFS  vrefs 0      0.9
+RREF   vrefs vref   10
+CREF   vref  0      100n
+
 * ------------------------------------------------------------------------------
 * Top plates, 4.7 pF a side behind 1 kOhm
 * ------------------------------------------------------------------------------
@@ -55,7 +59,7 @@ XDFST  fstd  vss vss vddd vddd fast   sky130_fd_sc_hd__buf_4
 * Comparator and its load
 * ------------------------------------------------------------------------------
 
-XCMP   inp inn strobe fast vbn dout doutb vddc vss comparator
+XCMP   inp inn strobe fast vbn vref dout doutb vddc vss comparator
 
 XLDP   dout  vss vss vddd vddd ldp  sky130_fd_sc_hd__inv_1
 XLDN   doutb vss vss vddd vddd ldn  sky130_fd_sc_hd__inv_1

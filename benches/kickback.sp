@@ -31,7 +31,7 @@ ibias VDD IBIAS 2u
 rbias VDD IBIAS 10meg
 cbias IBIAS 0 1p
 xbias IBIAS VBN 0 bias
-xcomparator TOPP TOPN STROBE FAST VBN DOUT DOUTB VDD 0 comparator
+xcomparator TOPP TOPN STROBE FAST VBN VREF DOUT DOUTB VDD 0 comparator
 
 * next stage and route estimates
 xload DOUT 0 0 VDD VDD DOUT_LOAD sky130_fd_sc_hd__inv_1

@@ -25,6 +25,10 @@ RBIAS  vddb  ibias  10Meg
 CBIAS  ibias 0      1p
 XBIAS  ibias vbn vss bias
 
+VREFS  vrefs 0      0.9
+RREF   vrefs vref   10
+CREF   vref  0      100n
+
 * ------------------------------------------------------------------------------
 * Top plates, 4.7 pF a side behind 1 kOhm
 * ------------------------------------------------------------------------------
@@ -61,7 +65,7 @@ XDFST  fstd  vss vss vddd vddd fast   sky130_fd_sc_hd__buf_4
 * Comparator and its load
 * ------------------------------------------------------------------------------
 
-XCMP   inp inn strobe fast vbn dout doutb vddc vss comparator
+XCMP   inp inn strobe fast vbn vref dout doutb vddc vss comparator
 
 XLDP   dout  vss vss vddd vddd ldp  sky130_fd_sc_hd__inv_1
 XLDN   doutb vss vss vddd vddd ldn  sky130_fd_sc_hd__inv_1
@@ -76,6 +80,18 @@ CDN    doutb vss  10f
 VHOLD  hold  0     DC {vdd}
 RHOLDP hold  xcmp.outn  1e9  noisy=0
 RHOLDN hold  xcmp.outp  1e9  noisy=0
+
+* ------------------------------------------------------------------------------
+* Poly resistor alone, for its noise against an ideal resistor
+* ------------------------------------------------------------------------------
+
+* one segment of the preamplifier load, fed 1 uA to read its resistance
+VRPOLY rpa   0     DC 0 AC 1
+XRPOLY rpa   rpb   vss  sky130_fd_pr__res_high_po_0p35 l=16
+IRPOLY 0     rpb   1u
+VRIDL  ria   0     DC 0 AC 1
+RIDEAL ria   rib   10k
+IRIDL  0     rib   1u
 
 * ------------------------------------------------------------------------------
 * Latch PMOS threshold
@@ -134,6 +150,29 @@ delete all
 * quiet mode, FAST pulled to 0 by its series source
 alter vhold dc = $level_quiet
 alter vfstop dc = $supply_neg
+
+* preamplifier gain and gain-bandwidth at the quiet operating point
+op
+let rpoly = v(rpb)/1u
+set rpoly_text = $&rpoly
+ac dec 40 1meg 100g
+let pgain = abs(v(xcmp.pap) - v(xcmp.pan))
+meas ac pa_gain find pgain at=1meg
+let pa_level = pa_gain/sqrt(2)
+meas ac pa_pole when pgain=$&pa_level fall=1
+let gbw_ghz = 1e-9*pa_gain*pa_pole
+let band_quiet_ghz = 1e-9*$band_quiet
+let gbw_over_band = gbw_ghz/band_quiet_ghz
+print gbw_ghz band_quiet_ghz gbw_over_band
+
+* the kit's poly resistor must make the thermal noise of its resistance
+alter rideal = $rpoly_text
+noise v(rpb) vrpoly dec 2 1k 10k
+set poly_total = $&onoise_total
+noise v(rib) vridl dec 2 1k 10k
+let res_noise_ratio = $poly_total/onoise_total
+print res_noise_ratio
+
 noise v(xcmp.outn,xcmp.outp) vac dec 20 1k $band_quiet
 let vn_quiet_mv = 1e3*inoise_total
 echo "vn_quiet_mv = $&vn_quiet_mv"

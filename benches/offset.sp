@@ -23,6 +23,10 @@ RBIAS  vddb  ibias  10Meg
 CBIAS  ibias 0      1p
 XBIAS  ibias vbn vss bias
 
+VREFS  vrefs 0      0.9
+RREF   vrefs vref   10
+CREF   vref  0      100n
+
 * ------------------------------------------------------------------------------
 * Top plates, 4.7 pF a side behind 1 kOhm
 * ------------------------------------------------------------------------------
@@ -49,23 +53,58 @@ XDFST  fstd  vss vss vddd vddd fast   sky130_fd_sc_hd__buf_4
 * Comparator and its load
 * ------------------------------------------------------------------------------
 
-XCMP   inp inn strobe fast vbn dout doutb vddc vss comparator
+XCMP   inp inn strobe fast vbn vref dout doutb vddc vss comparator
 
 XLDP   dout  vss vss vddd vddd ldp  sky130_fd_sc_hd__inv_1
 XLDN   doutb vss vss vddd vddd ldn  sky130_fd_sc_hd__inv_1
 CDP    dout  vss  10f
 CDN    doutb vss  10f
 
+* ------------------------------------------------------------------------------
+* Preamplifier load replica
+* ------------------------------------------------------------------------------
+
+* A second pair of PMOS loads with its own mismatch draw, at the loads' bias
+* and drain voltage, and one input device at the pair's bias. The current
+* difference of the loads over the input device's gm is one sample of the
+* loads' share of the offset. The sizes must follow XMPL1, XMPL2 and XMPA1.
+EPB    rpb   0     xcmp.pb   0  1
+EPAP   rpd   0     xcmp.pap  0  1
+EPCS   rps   0     xcmp.pcs  0  1
+VRL1   rpd   rl1d  0
+XRL1   rl1d  rpb   vddc vddc sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
++      ad=1.16 as=2.32 pd=9.16 ps=18.32
+VRL2   rpd   rl2d  0
+XRL2   rl2d  rpb   vddc vddc sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
++      ad=1.16 as=2.32 pd=9.16 ps=18.32
+VRAD   rpd   rad   0
+VRAG   rag   0     DC 0.9
+XRA    rad   rag   rps  vss  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4
++      ad=2.32 as=3.48 pd=17.16 ps=25.74
+
 .control
 set num_threads=1
 set numdgt=12
-save v(dout) v(doutb) v(srcp) v(vddc)
+save v(dout) v(doutb) v(srcp) v(vddc) i(vrl1) i(vrl2) i(vrad)
 
 op
 let cmv = v(srcp)
 let vddv = v(vddc)
 set common = $&cmv
 set supply = $&vddv
+
+* loads' share, in fast mode at zero input
+let load_delta = i(vrl1) - i(vrl2)
+let ihigh = i(vrad)
+set load_delta_text = $&load_delta
+set ihigh_text = $&ihigh
+let gate_low = cmv - 1m
+set gate_low_text = $&gate_low
+alter vrag dc = $gate_low_text
+op
+let gm_pair = ($ihigh_text - i(vrad))/1m
+let vos_loads_mv = 1e3*$load_delta_text/gm_pair
+echo "vos_loads_mv = $&vos_loads_mv"
 destroy all
 
 * the strobe rises at 20.5 ns, and the decision is read at the end of the

@@ -22,6 +22,10 @@ RBIAS  vddb  ibias  10Meg
 CBIAS  ibias 0      1p
 XBIAS  ibias vbn vss bias
 
+VREFS  vrefs 0      0.9
+RREF   vrefs vref   10
+CREF   vref  0      100n
+
 * ------------------------------------------------------------------------------
 * Top plates, 4.7 pF a side behind 1 kOhm
 * ------------------------------------------------------------------------------
@@ -50,7 +54,7 @@ XDFST  fstd  vss vss vddd vddd fast   sky130_fd_sc_hd__buf_4
 * Comparator and its load
 * ------------------------------------------------------------------------------
 
-XCMP   inp inn strobe fast vbn dout doutb vddc vss comparator
+XCMP   inp inn strobe fast vbn vref dout doutb vddc vss comparator
 
 XLDP   dout  vss vss vddd vddd ldp  sky130_fd_sc_hd__inv_1
 XLDN   doutb vss vss vddd vddd ldn  sky130_fd_sc_hd__inv_1
@@ -64,6 +68,22 @@ CDN    doutb vss  10f
 IACP   0  xcmp.outn  DC 0 AC 1
 IACN   0  xcmp.outp  DC 0 AC 0
 IACX   0  xcmp.xp    DC 0 AC 0
+
+* ------------------------------------------------------------------------------
+* Tail current replicas
+* ------------------------------------------------------------------------------
+
+* An extracted netlist renumbers its devices, so each tail current is read
+* from a kit device of that tail's size, held at the tail's mean drain voltage
+* over the t0 window in an operating point after the transient. The sizes
+* must follow XMT1 and XMT2.
+VRT1   rt1d  0     DC 0
+VRT1G  rt1g  0     DC 0
+XRT1   rt1d  rt1g  vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+VRT2   rt2d  0     DC 0
+XRT2   rt2d  vbn   vss vss sky130_fd_pr__nfet_01v8 W=66 L=1 nf=12
++      ad=9.57 as=11.16 pd=69.48 ps=81.06
 
 * ------------------------------------------------------------------------------
 * Latch PMOS threshold
@@ -93,39 +113,68 @@ ac lin 1 100meg 100meg
 let c_x = imag(1/v(xcmp.xp))/(2*pi*100e6)
 set cx = $&c_x
 
-* The tail currents are read from the schematic's own devices, so an
-* extracted comparator must keep the names xmt1 and xmt2.
-save v(strobe) v(vddc) v(vrep) v(xcmp.outp) v(xcmp.outn)
-+    @m.xcmp.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xcmp.xmt2.msky130_fd_pr__nfet_01v8[id]
+save v(strobe) v(vddc) v(vrep) v(xcmp.outp) v(xcmp.outn) v(xcmp.pap) v(xcmp.pan)
++    v(xcmp.cs) v(xcmp.sink) i(vrt1) i(vrt2)
 tran 50p 400n
 let vmid = 0.5*v(vddc)[0]
 let vdrop = v(vddc) - 0.5*(v(xcmp.outp) + v(xcmp.outn))
 let vthp = v(vddc) - v(vrep)
 let margin = vdrop - vthp
-let itail1 = @m.xcmp.xmt1.msky130_fd_pr__nfet_01v8[id]
-let itail2 = @m.xcmp.xmt2.msky130_fd_pr__nfet_01v8[id]
 
-* t0 runs from the strobe edge to the outputs' mean falling by |Vthp|, and
-* each tail current is averaged over that window
+* t0 runs from the strobe edge to the outputs' mean falling by |Vthp|
 meas tran start_fast when v(strobe)=$&vmid rise=1 from=90n to=140n
 meas tran end_fast when margin=0 rise=1 from=100n to=140n
 meas tran vth_fast find vthp at=end_fast
-meas tran i1_fast avg itail1 from=$&start_fast to=$&end_fast
-meas tran i2_fast avg itail2 from=$&start_fast to=$&end_fast
 meas tran start_quiet when v(strobe)=$&vmid rise=1 from=240n to=390n
 meas tran end_quiet when margin=0 rise=1 from=250n to=390n
 meas tran vth_quiet find vthp at=end_quiet
-meas tran i1_quiet avg itail1 from=$&start_quiet to=$&end_quiet
 
+* tail drain voltages over each t0 window
+meas tran cs_fast_v avg v(xcmp.cs) from=$&start_fast to=$&end_fast
+meas tran sink_fast_v avg v(xcmp.sink) from=$&start_fast to=$&end_fast
+meas tran cs_quiet_v avg v(xcmp.cs) from=$&start_quiet to=$&end_quiet
+
+* dual-tail gates' common mode before the strobe, and its lowest point
+let gate_cm = 0.5*(v(xcmp.pap) + v(xcmp.pan))
+meas tran gate_cm_v find gate_cm at=99n
+meas tran gate_low_fast_v min gate_cm from=$&start_fast to=$&end_fast
+meas tran gate_low_quiet_v min gate_cm from=$&start_quiet to=$&end_quiet
+
+* the operating points leave the transient plot, so carry the values as strings
 let t0_fast = end_fast - start_fast
 let t0_quiet = end_quiet - start_quiet
-let ratio_fast = t0_fast*(i1_fast + i2_fast)/($cl*vth_fast)
-let ratio_quiet = t0_quiet*i1_quiet/($cl*vth_quiet)
+let vddv = v(vddc)[0]
+set supply = $&vddv
+set t0_fast_text = $&t0_fast
+set t0_quiet_text = $&t0_quiet
+set vth_fast_text = $&vth_fast
+set vth_quiet_text = $&vth_quiet
+set cs_fast = $&cs_fast_v
+set sink_fast = $&sink_fast_v
+set cs_quiet = $&cs_quiet_v
+
+* tail currents, clocked tail switched on
+alter vrt1g dc = $supply
+alter vrt1 dc = $cs_fast
+alter vrt2 dc = $sink_fast
+op
+let i1 = -i(vrt1)
+let i2 = -i(vrt2)
+set i1_fast_text = $&i1
+set i2_fast_text = $&i2
+alter vrt1 dc = $cs_quiet
+op
+let i1_quiet = -i(vrt1)
+
+let i1_fast = $i1_fast_text
+let i2_fast = $i2_fast_text
+let ratio_fast = $t0_fast_text*(i1_fast + i2_fast)/($cl*$vth_fast_text)
+let ratio_quiet = $t0_quiet_text*i1_quiet/($cl*$vth_quiet_text)
 
 let c_load_ff = 1e15*$cl
 let c_x_ff = 1e15*$cx
-let t0_fast_ns = 1e9*t0_fast
-let t0_quiet_ns = 1e9*t0_quiet
+let t0_fast_ns = 1e9*$t0_fast_text
+let t0_quiet_ns = 1e9*$t0_quiet_text
 let itail_fast_ua = 1e6*(i1_fast + i2_fast)
 let itail_quiet_ua = 1e6*i1_quiet
 print c_load_ff c_x_ff t0_fast_ns t0_quiet_ns itail_fast_ua itail_quiet_ua

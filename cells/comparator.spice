@@ -1,31 +1,82 @@
 * ==============================================================================
-* comparator.spice   dual-tail StrongARM comparator with SR latch
+* comparator.spice   preamplifier, dual-tail StrongARM and SR latch
 * ==============================================================================
 
-.subckt comparator INP INN STROBE FAST VBN DOUT DOUTB VDD VSS
+.subckt comparator INP INN STROBE FAST VBN VREF DOUT DOUTB VDD VSS
+
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+
+* static pair on the top plates, drains PAN and PAP
+* 8 um2 a device for offset. Near weak inversion at 10 uA for gm, and
+* moderate inversion at ss_cold holds the gain inside 4 to 8 over the corners
+XMPA1  PAN   INP    PCS    VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4
++      ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMPA2  PAP   INN    PCS    VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4
++      ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* tail, 10:1 mirror of the bias diode, 20 uA
+XMPT   PCS   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4
++      ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* holds the common source when one side is in triode at full scale, where
+* the strobe's kick on PAN would reach INP through the whole channel
+XCPCS  PCS   VSS    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+
+* neutralisation, source and drain shorted, overlaps to the other output
+* standard threshold, so it stays off with 0.4 V across it at full scale,
+* and 5 um, which balances the spikes at 1 mV and at 90% of full scale
+XMNP   PAP   INP    PAP    VSS  sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2
++      ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMNN   PAN   INN    PAN    VSS  sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2
++      ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* PMOS current sources, 10 uA each, long and in strong inversion, so that
+* their mismatch is referred to the input by a small gm_p/gm_n
+XMPL1  PAN   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
++      ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMPL2  PAP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
++      ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* bias of the loads, a quarter-size diode on 2.9 uA from VBN
+* 2.9 uA and not 2.5 uA, since the loads see less drain voltage than the diode
+XMPB   PB    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBN  PB    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.9 L=1 nf=1
++      ad=0.841 as=0.841 pd=6.38 ps=6.38
+
+* gain and common mode, 2 x 13.5 um of p+ poly to VREF a side, 29 kOhm
+* The load currents cancel the half tails, so the outputs sit near VREF.
+XRP1   PAP   RPM    VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
+XRP2   RPM   VREF   VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
+XRN1   PAN   RNM    VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
+XRN2   RNM   VREF   VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
 
 * ------------------------------------------------------------------------------
 * Input pair and tails
 * ------------------------------------------------------------------------------
 
 * input pair, drains XP and XN
-* low threshold so that the tails keep some drain voltage at ss_cold,
-* 4.8 um2 a device, since the pair sets most of the offset
-XMINP  XP    INP    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=12 L=0.4 nf=4
-+      ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMINN  XN    INN    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=12 L=0.4 nf=4
-+      ad=1.74 as=2.61 pd=13.16 ps=19.74
+* low threshold so that the tails keep some drain voltage at ss_cold
+* Small, since its offset is divided by the preamplifier's gain, its gate
+* charge dips PAP and PAN at each strobe, and its gates load the preamplifier.
+XMINP  XP    PAP    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=0.4 nf=2
++      ad=0.435 as=0.87 pd=3.58 ps=7.16
+XMINN  XN    PAN    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=0.4 nf=2
++      ad=0.435 as=0.87 pd=3.58 ps=7.16
 
 * clocked tail, input dependent
-* long and narrow, in triode it sets the quiet-mode current (17 to 30 uA)
-XMT1   CS    STROBE VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1
+* long and narrow, in triode it sets the quiet-mode current (8 to 14 uA)
+* and so t0 at ff_hot, which must stay above 3/GBW of the preamplifier
+XMT1   CS    STROBE VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* constant-current tail, switch over a 30:1 mirror of the bias diode
+* constant-current tail, switch over a 33:1 mirror of the bias diode
 XMS2   CS    EN2    SINK   VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2   SINK  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=60 L=1 nf=12
-+      ad=8.7 as=10.15 pd=63.5 ps=74.1
+XMT2   SINK  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=66 L=1 nf=12
++      ad=9.57 as=11.16 pd=69.48 ps=81.06
 
 * ------------------------------------------------------------------------------
 * Common-source charge dump
@@ -38,24 +89,12 @@ XMDS   CS    STROBE DUMP   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDR   DUMP  STROBEB VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCDMP  DUMP  VSS    sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
+XCDMP  DUMP  VSS    sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 XMSI1  STROBEB STROBE VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSI2  STROBEB STROBE VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ------------------------------------------------------------------------------
-* Kickback compensation
-* ------------------------------------------------------------------------------
-
-* Copies of the input devices with source and drain on STROBE. Each gives its
-* input the channel charge that the pair takes from it when XP, XN and CS fall
-* to VSS at the end of a decision, so the two cancel on each top plate.
-XMKP   STROBE INP   STROBE VSS  sky130_fd_pr__nfet_01v8_lvt W=12 L=0.4 nf=4
-+      ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMKN   STROBE INN   STROBE VSS  sky130_fd_pr__nfet_01v8_lvt W=12 L=0.4 nf=4
-+      ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * ------------------------------------------------------------------------------
 * Latch and output reset
@@ -151,27 +190,5 @@ XMSB3  DOUTB RSTB   SBS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 +      ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMSB4  SBS   DOUT   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 +      ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-CWXP   XP    VSS  2f
-CWXN   XN    VSS  2f
-CWCS   CS    VSS  2f
-CWSK   SINK  VSS  2f
-CWON   OUTN  VSS  2f
-CWOP   OUTP  VSS  2f
-CWEB   EN2B  VSS  2f
-CWEN   EN2   VSS  2f
-CWEA   EAS   VSS  2f
-CWBN   OBN   VSS  2f
-CWBP   OBP   VSS  2f
-CWST   SETB  VSS  2f
-CWRS   RSTB  VSS  2f
-CWSA   SAS   VSS  2f
-CWSB   SBS   VSS  2f
-CWDP   DUMP  VSS  2f
-CWSI   STROBEB VSS 2f
 
 .ends comparator

@@ -13,7 +13,7 @@ xdac TOPP TOPN CTLP16 CTLP15 CTLP14 CTLP13 CTLP12 CTLP11 CTLP10 CTLP9 CTLP8 CTLP
 
 * comparator and its bias
 xbias IBIAS VBN VSS bias
-xcomparator TOPP TOPN STROBE FAST VBN DOUT DOUTB VDD VSS comparator
+xcomparator TOPP TOPN STROBE FAST VBN VREF DOUT DOUTB VDD VSS comparator
 
 * controller
 xlogic CLK RST_N START MODE DOUT SAMPLE STROBE FAST CTLP16 CTLP15 CTLP14 CTLP13 CTLP12 CTLP11 CTLP10
