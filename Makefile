@@ -14,9 +14,9 @@ HD_MODELS := $(HD_LIBREF)/verilog/primitives.v $(HD_LIBREF)/verilog/sky130_fd_sc
 
 export PDK_ROOT
 
-.PHONY: all logic dac deps tb test convert burst signoff clean
+.PHONY: all logic dac deps tb test convert burst crossings plots signoff clean
 
-all: logic dac
+all: logic dac build/gds/comparator.gds
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -30,6 +30,16 @@ build/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl flow/dac_pair.v flow/abc.cons
 
 build/sar_logic.spice: build/sar_logic.v rtl/netlist_spice.py
 	$(PYTHON) rtl/netlist_spice.py build/sar_logic.v $(HD_SPICE) $@
+
+# ------------------------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= /opt/eda/bin/python
+
+build/gds/comparator.gds: layout/comparator.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/comparator.py $@
 
 # ------------------------------------------------------------------------------
 # Controller testbench, on the RTL and on the gate netlist
@@ -77,6 +87,15 @@ convert: deps all
 
 burst: all
 	signoff sim signoff/zansar.toml adc_burst --corner tt
+
+# comparator delay against overdrive, for the documents
+plots: deps all
+	$(PYTHON) -m zansar.delay_plot doc/comparator_delay.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/comparator.gds doc/comparator_layout.png
+
+# comparator benches where the passives cross the transistors, outside CI
+crossings: deps all
+	$(PYTHON) -m zansar.crossings doc/crossings.md
 
 signoff: all
 	signoff run signoff/zansar.toml

@@ -69,7 +69,7 @@ CDN    doutb vss  10f
 .control
 set num_threads=1
 set numdgt=12
-save v(strobe) v(dout) v(vddc) i(vddc)
+save v(strobe) v(dout) v(vddc) i(vddc) v(xcmp.pap) v(xcmp.pan) v(xcmp.cs)
 tran 50p 800n
 let vmid = 0.5*v(vddc)[0]
 
@@ -82,6 +82,13 @@ meas tran rise_quiet when v(dout)=$&vmid rise=1 from=375n to=501n
 meas tran fall_quiet when v(dout)=$&vmid fall=1 from=625n to=751n
 meas tran strobe_rise_quiet when v(strobe)=$&vmid rise=1 from=375n to=501n
 meas tran strobe_fall_quiet when v(strobe)=$&vmid rise=1 from=625n to=751n
+
+* dual-tail gates' common mode before the strobes, and the common source
+* over the first nanoseconds of a fast and a quiet decision
+let gate_cm = 0.5*(v(xcmp.pap) + v(xcmp.pan))
+meas tran gate_cm_v find gate_cm at=160n
+meas tran cs_fast_v avg v(xcmp.cs) from=$&strobe_rise_fast to=$&rise_fast
+meas tran cs_quiet_v avg v(xcmp.cs) from=$&strobe_rise_quiet to=$&rise_quiet
 
 let td_fast_ns = 1e9*max(rise_fast - strobe_rise_fast, fall_fast - strobe_fall_fast)
 let td_quiet_ns = 1e9*max(rise_quiet - strobe_rise_quiet, fall_quiet - strobe_fall_quiet)

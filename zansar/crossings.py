@@ -4,12 +4,14 @@
 
 import argparse
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ff_high", "ss_low")
+BENCHES = ("noise", "t0", "delay", "kickback", "preamp")
 BENCH_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ")
 
@@ -87,18 +89,32 @@ def table(log, config):
     return "\n".join(lines) + "\n"
 
 
+def simulate(log):
+    """Run every comparator bench at both crossings and keep the output in log."""
+    command = ["signoff", "sim", "signoff/crossings.toml", *BENCHES, "--corner", ",".join(CORNERS),
+               "--samples", "0", "--out", "build/signoff/crossings"]
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(done.stdout)
+    return done.stdout
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zansar.crossings",
-                                     description="Table of the comparator rows at the crossing corners.")
-    parser.add_argument("log", type=Path, help="output of signoff sim on signoff/crossings.toml")
-    parser.add_argument("out", type=Path)
+                                     description="Comparator rows at the two crossing corners, as a table.")
+    parser.add_argument("out", type=Path, help="the table to write")
+    parser.add_argument("--log", type=Path, default=ROOT / "build/crossings.log",
+                        help="output of signoff sim, written by this run")
+    parser.add_argument("--reuse", action="store_true", help="read the log of an earlier run")
     args = parser.parse_args(argv)
     try:
-        text = table(args.log.read_text(), ROOT / "signoff/crossings.toml")
+        log = args.log.read_text() if args.reuse else simulate(args.log)
+        text = table(log, ROOT / "signoff/crossings.toml")
     except (OSError, CrossingError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)
+    print(text, end="")
     return 0
 
 

@@ -104,3 +104,18 @@ step. Matching the copies to within 5% at every instant needs a drive that
 follows CS continuously, in both directions and at every corner, and no such
 node exists in the present circuit. The comparator keeps the STROBE-driven
 copies, which hold the lasting step below 0.4 mV.
+
+3. Structure changed
+--------------------
+
+After the three attempts above, the fix changed form. No device whose source
+moves with the strobe hangs on a top plate any more: a static preamplifier
+(a low-threshold NMOS pair with PMOS current-source loads and poly resistors
+to VREF, gain 4.6 to 7.4) sits between the plates and the dual-tail stage,
+and the STROBE-driven copies are gone. The plates now see only the
+preamplifier's gates, whose charge changes when the DAC switches and not at
+the strobe. What remains is the strobe's kick on the preamplifier outputs,
+coupled back through the gate-drain capacitance of the pair. Its size at full
+scale, and the three changes that brought it under the plan's 0.5 mV, are in
+the preamplifier kickback design-failure note. The rows are now met; the
+figures of the sign-off run are in the README.

@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# test_crossings.py   crossing-corner table from a signoff sim log
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from zansar import crossings
+
+CASE = Path(__file__).parent / "cases" / "crossings.log"
+CONFIG = crossings.ROOT / "signoff" / "crossings.toml"
+
+
+def test_every_judged_row_has_a_line():
+    text = crossings.table(CASE.read_text(), CONFIG)
+    for name in ("noise_quiet", "delay_fast", "t0_fast", "kickback_fast", "preamp_gain"):
+        assert f"| {name} |" in text
+
+
+def test_status_follows_the_limits():
+    text = crossings.table(CASE.read_text(), CONFIG)
+    line = next(row for row in text.splitlines() if row.startswith("| t0_quiet |"))
+    assert line.endswith("| met |")
+    changed = CASE.read_text().replace("ratio_quiet=0.71215", "ratio_quiet=0.65")
+    line = next(row for row in crossings.table(changed, CONFIG).splitlines() if row.startswith("| t0_quiet |"))
+    assert line.endswith("| missed |")
+
+
+def test_missing_figure_fails():
+    log = "\n".join(line for line in CASE.read_text().splitlines() if not line.startswith("t0 ss_low"))
+    with pytest.raises(crossings.CrossingError):
+        crossings.table(log, CONFIG)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.table("row t0_fast, met\nt0 ff_high: ratio_fast=oops\n", CONFIG)
