@@ -87,7 +87,7 @@ RHOLDN hold  xcmp.outp  1e9  noisy=0
 
 * one segment of the preamplifier load, fed 1 uA to read its resistance
 VRPOLY rpa   0     DC 0 AC 1
-XRPOLY rpa   rpb   vss  sky130_fd_pr__res_high_po_0p35 l=16
+XRPOLY rpa   rpb   vss  sky130_fd_pr__res_high_po_0p35 l=11.7
 IRPOLY 0     rpb   1u
 VRIDL  ria   0     DC 0 AC 1
 RIDEAL ria   rib   10k

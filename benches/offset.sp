@@ -72,11 +72,11 @@ EPB    rpb   0     xcmp.pb   0  1
 EPAP   rpd   0     xcmp.pap  0  1
 EPCS   rps   0     xcmp.pcs  0  1
 VRL1   rpd   rl1d  0
-XRL1   rl1d  rpb   vddc vddc sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
-+      ad=1.16 as=2.32 pd=9.16 ps=18.32
+XRL1   rl1d  rpb   vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=2 nf=6
++      ad=1.74 as=2.32 pd=13.74 ps=18.32
 VRL2   rpd   rl2d  0
-XRL2   rl2d  rpb   vddc vddc sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
-+      ad=1.16 as=2.32 pd=9.16 ps=18.32
+XRL2   rl2d  rpb   vddc vddc sky130_fd_pr__pfet_01v8 W=12 L=2 nf=6
++      ad=1.74 as=2.32 pd=13.74 ps=18.32
 VRAD   rpd   rad   0
 VRAG   rag   0     DC 0.9
 XRA    rad   rag   rps  vss  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4

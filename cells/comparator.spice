@@ -9,49 +9,52 @@
 * ------------------------------------------------------------------------------
 
 * static pair on the top plates, drains PAN and PAP
-* 8 um2 a device for offset. Near weak inversion at 10 uA for gm, and
+* 8 um2 a device for offset. Near weak inversion at 12 uA for gm, and
 * moderate inversion at ss_cold holds the gain inside 4 to 8 over the corners
 XMPA1  PAN   INP    PCS    VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4
 +      ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMPA2  PAP   INN    PCS    VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4
 +      ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* tail, 10:1 mirror of the bias diode, 20 uA
-XMPT   PCS   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
+* tail, twelve fingers of the bias diode's size, 24 uA
+* Every VBN mirror of the preamplifier is built of 2 um by 1 um fingers like
+* the diode, since narrower or wider fingers shift its ratio by up to 15%.
+XMPT   PCS   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=24 L=1 nf=12
++      ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * holds the common source when one side is in triode at full scale, where
 * the strobe's kick on PAN would reach INP through the whole channel
 XCPCS  PCS   VSS    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * neutralisation, source and drain shorted, overlaps to the other output
-* standard threshold, so it stays off with 0.4 V across it at full scale,
-* and 5 um, which balances the spikes at 1 mV and at 90% of full scale
-XMNP   PAP   INP    PAP    VSS  sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2
-+      ad=0.725 as=1.45 pd=5.58 ps=11.16
-XMNN   PAN   INN    PAN    VSS  sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2
-+      ad=0.725 as=1.45 pd=5.58 ps=11.16
+* Standard threshold, so it stays off with 0.4 V across it at full scale.
+* It cancels under half the pair's overlap, since a full one (8 um) doubles
+* the spike at 90% of full scale while the 1 mV spike stays under 0.03 mV.
+XMNP   PAP   INP    PAP    VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2
++      ad=0.435 as=0.87 pd=3.58 ps=7.16
+XMNN   PAN   INN    PAN    VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2
++      ad=0.435 as=0.87 pd=3.58 ps=7.16
 
-* PMOS current sources, 10 uA each, long and in strong inversion, so that
+* PMOS current sources, 12 uA each, long and in strong inversion, so that
 * their mismatch is referred to the input by a small gm_p/gm_n
-XMPL1  PAN   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
-+      ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMPL2  PAP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2
-+      ad=1.16 as=2.32 pd=9.16 ps=18.32
+* six 2 um fingers against the diode's two, as three times its current
+XMPL1  PAN   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=12 L=2 nf=6
++      ad=1.74 as=2.32 pd=13.74 ps=18.32
+XMPL2  PAP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=12 L=2 nf=6
++      ad=1.74 as=2.32 pd=13.74 ps=18.32
 
-* bias of the loads, a quarter-size diode on 2.9 uA from VBN
-* 2.9 uA and not 2.5 uA, since the loads see less drain voltage than the diode
-XMPB   PB    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPBN  PB    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.9 L=1 nf=1
-+      ad=0.841 as=0.841 pd=6.38 ps=6.38
+* bias of the loads, two fingers of the loads' size on two of the diode's
+XMPB   PB    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=4 L=2 nf=2
++      ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMPBN  PB    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
++      ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* gain and common mode, 2 x 13.5 um of p+ poly to VREF a side, 29 kOhm
+* gain and common mode, 2 x 11.7 um of p+ poly to VREF a side, 25 kOhm
 * The load currents cancel the half tails, so the outputs sit near VREF.
-XRP1   PAP   RPM    VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
-XRP2   RPM   VREF   VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
-XRN1   PAN   RNM    VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
-XRN2   RNM   VREF   VSS  sky130_fd_pr__res_high_po_0p35 l=13.5
+XRP1   PAP   RPM    VSS  sky130_fd_pr__res_high_po_0p35 l=11.7
+XRP2   RPM   VREF   VSS  sky130_fd_pr__res_high_po_0p35 l=11.7
+XRN1   PAN   RNM    VSS  sky130_fd_pr__res_high_po_0p35 l=11.7
+XRN2   RNM   VREF   VSS  sky130_fd_pr__res_high_po_0p35 l=11.7
 
 * ------------------------------------------------------------------------------
 * Input pair and tails
