@@ -79,7 +79,7 @@ IACX   0  xcmp.xp    DC 0 AC 0
 * must follow XMT1 and XMT2.
 VRT1   rt1d  0     DC 0
 VRT1G  rt1g  0     DC 0
-XRT1   rt1d  rt1g  vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1
+XRT1   rt1d  rt1g  vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.7 nf=1
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 VRT2   rt2d  0     DC 0
 XRT2   rt2d  vbn   vss vss sky130_fd_pr__nfet_01v8 W=66 L=1 nf=12

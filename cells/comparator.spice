@@ -28,12 +28,12 @@ XCPCS  PCS   VSS    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * neutralisation, source and drain shorted, overlaps to the other output
 * Standard threshold, so it stays off with 0.4 V across it at full scale.
-* It cancels under half the pair's overlap, since a full one (8 um) doubles
+* It cancels a quarter of the pair's overlap, since a full one (8 um) doubles
 * the spike at 90% of full scale while the 1 mV spike stays under 0.03 mV.
-XMNP   PAP   INP    PAP    VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2
-+      ad=0.435 as=0.87 pd=3.58 ps=7.16
-XMNN   PAN   INN    PAN    VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2
-+      ad=0.435 as=0.87 pd=3.58 ps=7.16
+XMNP   PAP   INP    PAP    VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2
++      ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMNN   PAN   INN    PAN    VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2
++      ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * PMOS current sources, 12 uA each, long and in strong inversion, so that
 * their mismatch is referred to the input by a small gm_p/gm_n
@@ -61,23 +61,29 @@ XRN2   RNM   VREF   VSS  sky130_fd_pr__res_high_po_0p35 l=11.7
 * ------------------------------------------------------------------------------
 
 * input pair, drains XP and XN
-* low threshold so that the tails keep some drain voltage at ss_cold
-* Small, since its offset is divided by the preamplifier's gain, its gate
-* charge dips PAP and PAN at each strobe, and its gates load the preamplifier.
-XMINP  XP    PAP    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=0.4 nf=2
+* Low threshold and short, so that the tails keep some drain voltage at
+* ss_cold. Small, since its offset is divided by the preamplifier's gain, its
+* gate charge dips PAP and PAN at each strobe, and its gates load the
+* preamplifier.
+XMINP  XP    PAP    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=0.25 nf=2
 +      ad=0.435 as=0.87 pd=3.58 ps=7.16
-XMINN  XN    PAN    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=0.4 nf=2
+XMINN  XN    PAN    CS     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=0.25 nf=2
 +      ad=0.435 as=0.87 pd=3.58 ps=7.16
 
 * clocked tail, input dependent
-* long and narrow, in triode it sets the quiet-mode current (8 to 14 uA)
-* and so t0 at ff_hot, which must stay above 3/GBW of the preamplifier
-XMT1   CS    STROBE VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1
+* long and narrow, in triode it sets the quiet-mode current (9 to 16 uA)
+* Its length sets t0 at ff_hot, where 1/(2 t0) must stay under a third of the
+* preamplifier's gain-bandwidth, against delay_quiet at ss_hot.
+XMT1   CS    STROBE VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=1.7 nf=1
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* constant-current tail, switch over a 33:1 mirror of the bias diode
-XMS2   CS    EN2    SINK   VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
+* constant-current tail, 33:1 mirror of the bias diode
+* STROBE and FAST each switch it directly, in series, because a gate between
+* them delayed the tail by up to half of t0 at ff_hot once drawn.
+XMS2   CS    STROBE SINKF  VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF2   SINKF FAST   SINK   VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2   SINK  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=66 L=1 nf=12
 +      ad=9.57 as=11.16 pd=69.48 ps=81.06
 
@@ -92,7 +98,7 @@ XMDS   CS    STROBE DUMP   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDR   DUMP  STROBEB VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCDMP  DUMP  VSS    sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XCDMP  DUMP  VSS    sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1
 
 XMSI1  STROBEB STROBE VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,70 +134,53 @@ XCLP   OUTN  VSS    sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XCLN   OUTP  VSS    sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * ------------------------------------------------------------------------------
-* Second-tail enable, STROBE and FAST
-* ------------------------------------------------------------------------------
-
-XMEA1  EN2B  STROBE VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-+      ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMEA2  EN2B  FAST   VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-+      ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMEA3  EN2B  STROBE EAS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-+      ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMEA4  EAS   FAST   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-+      ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-XMEI1  EN2   EN2B   VDD    VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEI2  EN2   EN2B   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-+      ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ------------------------------------------------------------------------------
 * Output buffers
 * ------------------------------------------------------------------------------
 
 * Both buffers start every decision in the same state, so the load on OUTP
 * and OUTN does not depend on the previous decision. A NAND input straight on
-* the outputs gave a few mV of hysteresis.
-XMBN1  OBN   OUTN   VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMBN2  OBN   OUTN   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-+      ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBN3  SETB  OBN    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
-+      ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMBN4  SETB  OBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
+* the outputs gave a few mV of hysteresis. Twice the first build's widths,
+* for the drawn wiring on OBN, OBP, SETB, RSTB and DOUT.
+XMBN1  OBN   OUTN   VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMBN2  OBN   OUTN   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMBN3  SETB  OBN    VDD    VDD  sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1
++      ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMBN4  SETB  OBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-XMBP1  OBP   OUTP   VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMBP2  OBP   OUTP   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-+      ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBP3  RSTB  OBP    VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
-+      ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMBP4  RSTB  OBP    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBP1  OBP   OUTP   VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMBP2  OBP   OUTP   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMBP3  RSTB  OBP    VDD    VDD  sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1
++      ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMBP4  RSTB  OBP    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ------------------------------------------------------------------------------
 * NAND SR latch
 * ------------------------------------------------------------------------------
 
 * DOUT = NAND(SETB, DOUTB)
-XMSA1  DOUT  SETB   VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSA2  DOUT  DOUTB  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSA3  DOUT  SETB   SAS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSA4  SAS   DOUTB  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSA1  DOUT  SETB   VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSA2  DOUT  DOUTB  VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSA3  DOUT  SETB   SAS    VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSA4  SAS   DOUTB  VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * DOUTB = NAND(RSTB, DOUT)
-XMSB1  DOUTB RSTB   VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSB2  DOUTB DOUT   VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSB3  DOUTB RSTB   SBS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSB4  SBS   DOUT   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSB1  DOUTB RSTB   VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSB2  DOUTB DOUT   VDD    VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSB3  DOUTB RSTB   SBS    VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSB4  SBS   DOUT   VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
++      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 .ends comparator
