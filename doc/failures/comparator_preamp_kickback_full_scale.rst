@@ -34,7 +34,7 @@ Each change below was run with the same command on the schematic.
    * - dual-tail pair cut from 5 um to 3 um, less charge on the outputs
      - 0.81 mV
      - 0.004 mV
-   * - neutralising devices of standard threshold, 5 um, kept
+   * - neutralising devices of standard threshold, 5 um
      - 0.43 mV
      - 0.020 mV
    * - the same with low-threshold devices of 4 um
@@ -46,3 +46,9 @@ only its overlap at full scale. Its width balances the spikes at 1 mV, where
 the full 8 um neutraliser of the first cut was exact, against those at full
 scale, where a narrower one couples less. The capacitor on PCS carries no
 differential signal, so it costs no bandwidth.
+
+With the 24 uA tail and the drawing's wiring added to the schematic, the
+5 um neutraliser gave 0.60 mV at ff_hot, and the same command with a
+neutraliser of 4 um gave 0.50 mV, of 3 um 0.44 mV, and of 4 um with a
+13 um by 13 um MIM on PCS 0.48 mV. The 3 um neutraliser was kept, with
+0.026 mV at 1 mV.

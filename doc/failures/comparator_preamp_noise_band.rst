@@ -61,3 +61,12 @@ full set of comparator benches at tt, ss_hot, ss_cold and ff_hot.
 At 2.6 um the quiet-mode decision needed 19.3 ns of its 20 ns at ss_hot,
 because the latch regenerates on the same small tail current (7.8 uA there).
 The 2 um tail leaves about 20% of margin on both rows.
+
+Once drawn, the wiring on PAP and PAN (about 8 fF each) lowered the
+gain-bandwidth again (comparator layout design-failure note). The tail was
+raised to 24 uA, with the resistors cut to 2 x 11.7 um a side, and the
+neutralisers to 3 um. With 8 fF added on each preamplifier output and the
+drawing's wiring added on the other critical nets, the same benches on the
+schematic gave noise_quiet 0.345 mV, a gain-bandwidth of 4.6 times the band
+at ff_hot, and delay_quiet 17.4 ns at ss_hot. The figures of the drawn
+comparator are those of the sign-off run in the README.
