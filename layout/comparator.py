@@ -803,7 +803,7 @@ def comparator(canvas):
 
     # dump, output and common-source capacitors, top plates first
     # The row starts at 10.5 um to leave the risers that pass it room on the left.
-    caps = Capacitors([("PCS", 10, 10), ("DUMP", 5, 5), ("OUTP", 5, 5), ("OUTN", 5, 5)], "VSS",
+    caps = Capacitors([("PCS", 10, 10), ("DUMP", 5.5, 5.5), ("OUTP", 5, 5), ("OUTN", 5, 5)], "VSS",
                       x=10.5, space=1.7)
 
     # preamplifier tail and load bias, output buffers, SR latch and strobe inverter
