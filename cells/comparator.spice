@@ -98,7 +98,7 @@ XMDS   CS    STROBE DUMP   VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDR   DUMP  STROBEB VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCDMP  DUMP  VSS    sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1
+XCDMP  DUMP  VSS    sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 XMSI1  STROBEB STROBE VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58

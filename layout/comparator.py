@@ -508,7 +508,7 @@ class Channel:
 
     def __init__(self, gap=0.5):
         self.gap = nm(gap)
-        self.lower, self.upper = {}, {}
+        self.lower, self.upper, self.reach = {}, {}, []
 
 
 def pack(spans, gap):
@@ -523,7 +523,7 @@ def pack(spans, gap):
     return lanes
 
 
-def stack_up(stack, ports, wide=("VSS",), ranks=(), apart=()):
+def stack_up(stack, ports, wide=("VSS",), ranks=(), apart=(), fixed=None, screened=None):
     """Place every row, give each net that spans channels a met3 riser, then stack channels and rows.
 
     A riser stands near the middle of its net's pins, inside the rows' extent and clear of risers whose
@@ -533,7 +533,9 @@ def stack_up(stack, ports, wide=("VSS",), ranks=(), apart=()):
     critical down; these get their risers first and keep an empty lane and an empty riser pitch to either
     side. A capacitor's top plate drops past the upper tracks to the lower ones where its net has a track
     there. Nets in apart take the lane farthest from their row instead, beyond the other nets, so that
-    they do not run beside their pair partners. Returns the risers' x.
+    they do not run beside their pair partners. The nets in fixed take their risers at the x given, and
+    where screened is (x1, x2), no other riser that shares their channels comes nearer than a riser pitch to
+    that band, which leaves room for VSS screens on its edges. Returns the risers' x.
     """
     quiet = [net for group in ranks for net in group]
     for item in stack:
@@ -565,15 +567,17 @@ def stack_up(stack, ports, wide=("VSS",), ranks=(), apart=()):
                 channels.setdefault(net, []).append(number)
                 xs.setdefault(net, []).extend(found)
     middle = {net: sorted(found)[len(found) // 2] for net, found in xs.items()}
-    spine = {}
+    spine = dict(fixed or {})
     for net in sorted(channels, key=lambda net: (net not in quiet, middle[net])):
-        if len(channels[net]) == 1 and net not in ports:
+        if len(channels[net]) == 1 and net not in ports or net in spine:
             continue
         low, high = min(channels[net]), max(channels[net])
         taken = [(spine[other], SPINE_STEP * (2 if net in quiet or other in quiet else 1)) for other in spine
                  if min(channels[other]) <= high and max(channels[other]) >= low]
         blocked = [(x1, x2) for below, x1, x2 in plates if low <= below < high]
         blocked += [(-10 ** 9, start), (edge, 10 ** 9)]
+        if screened and any(min(channels[other]) <= high and max(channels[other]) >= low for other in fixed):
+            blocked.append((screened[0] - SPINE_STEP, screened[1] + SPINE_STEP))
         for step in range(2000):
             x = middle[net] + (step + 1) // 2 * SPINE_SEARCH * (1 if step % 2 else -1)
             clear = all(abs(x - other) >= pitch for other, pitch in taken)
@@ -654,6 +658,13 @@ def guard(canvas, row, below, above, first, last, net="VSS"):
     return [(net, x1, y1, y2), (net, x2, y1, y2)]
 
 
+def screen(canvas, x, tracks):
+    """A VSS line in met3 at x over the VSS tracks at tracks, joined to each of them."""
+    canvas.box("met3", x - SPINE // 2, min(tracks) - 300, x + SPINE // 2, max(tracks) + 300)
+    for y in tracks:
+        via2(canvas, x, y)
+
+
 def wire(canvas, stack, spine, ports, straps=(), probes=()):
     """Join every pin to its track and every track to its met3 riser; straps are (net, x, y1, y2) in met1.
 
@@ -686,6 +697,7 @@ def wire(canvas, stack, spine, ports, straps=(), probes=()):
                 canvas.box("met3", x - 300, track - 300, x + 300, y)
                 via2(canvas, x, track)
             reach.setdefault((id(group), net), []).append(x)
+            (stack[index + 1] if kind == "up" else stack[index - 1]).reach.append((x, net))
 
     # straps onto the tracks that they cross
     for net, x, y1, y2 in straps:
@@ -766,12 +778,13 @@ def comparator(canvas):
     ], x=1.0)
 
     # PAP's gain resistor, the upper rows of both pairs and of the loads, and the neutralisation
+    # INN's neutraliser comes first, so that INP and INN run equally far along the channel above.
     core_high = Row([
         *flipped([Resistor("PAP", "VREF", 11.7)]),
         *flipped(pair_high),
         *pre_high,
-        *lowered(joined([mos(N, 2, 0.15, 2, "PAP", "INP", "PAP", space=RING_NEAR),
-                         mos(N, 2, 0.15, 2, "PAN", "INN", "PAN")])),
+        *lowered(joined([mos(N, 2, 0.15, 2, "PAN", "INN", "PAN", space=RING_NEAR),
+                         mos(N, 2, 0.15, 2, "PAP", "INP", "PAP")])),
         Tap("VDD", space=1.2),
         *lowered([loads_high]),
     ], x=1.0)
@@ -803,7 +816,7 @@ def comparator(canvas):
 
     # dump, output and common-source capacitors, top plates first
     # The row starts at 10.5 um to leave the risers that pass it room on the left.
-    caps = Capacitors([("PCS", 10, 10), ("DUMP", 5.5, 5.5), ("OUTP", 5, 5), ("OUTN", 5, 5)], "VSS",
+    caps = Capacitors([("PCS", 10, 10), ("DUMP", 5, 5), ("OUTP", 5, 5), ("OUTN", 5, 5)], "VSS",
                       x=10.5, space=1.7)
 
     # preamplifier tail and load bias, output buffers, SR latch and strobe inverter
@@ -831,14 +844,37 @@ def comparator(canvas):
         Tap("VDD"),
     ], x=1.0)
 
+    # input risers over the input pair's end dummies, mirrored about its middle
+    # Magic couples met3 risers up to 8 um apart, so VSS screens on the guard ring's sides keep XN, XP,
+    # CS, PAP and PAN out of the band that holds INP and INN.
+    left = core_low.spans[core_low.elements.index(pre_low[0])]
+    right = core_low.spans[core_low.elements.index(pre_low[-1])]
+    inputs = {"INN": sum(left) // 2, "INP": sum(right) // 2}
+    screens = (left[0] - 800, right[1] + 800)
+
     stack = [Channel(gap=RING_GAP), core_low, Channel(), core_high, Channel(gap=RING_GAP),
              tails, Channel(), caps, Channel(), logic, Channel()]
-    spine = stack_up(stack, PORTS, ranks=QUIET, apart=["PAN"])
+    spine = stack_up(stack, PORTS, ranks=QUIET, apart=["PAN"], fixed=inputs, screened=screens)
     first = 1
     straps = guard(canvas, core_low, stack[0], stack[4], first, first + len(pair_low) - 1)
     first += len(pair_low)
     straps += guard(canvas, core_low, stack[0], stack[4], first, first + len(pre_low) - 1)
     wire(canvas, stack, spine, PORTS, straps, PROBES)
+
+    # VSS screens round the inputs
+    # Under the tails both inputs run in two lanes, so each gets VSS along one whole side: the VSS track
+    # below is lengthened and a VSS line is laid on the lane above. PCS is lengthened past INP's riser
+    # as it passes INN's.
+    above = stack[4]
+    start = min(inputs.values()) - 300
+    end = max(x for x, net in above.reach if net in inputs) + 300
+    shield = max(above.lower[net] for net in inputs) + TRACK_STEP
+    canvas.box("met2", start, above.lower["VSS"] - TRACK // 2, end, above.lower["VSS"] + TRACK // 2)
+    canvas.box("met2", start, shield - TRACK // 2, end, shield + TRACK // 2)
+    for x in screens:
+        screen(canvas, x, [stack[0].upper["VSS"], above.lower["VSS"], shield, above.upper["VSS"]])
+    for y in (stack[2].lower["PCS"], stack[2].upper["PCS"]):
+        canvas.box("met2", inputs["INN"], y - TRACK // 2, inputs["INP"] + 500, y + TRACK // 2)
 
 
 def build(path):
