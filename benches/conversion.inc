@@ -4,10 +4,10 @@
 
 * Set by the deck that includes it: period (clock period), mode (MODE pin
 * level), vprev and vnext (the previous and this conversion's differential
-* input). The converter tracks vprev while idle after reset. The source steps
-* to vnext on the edge that accepts START, so the sample settles from the
-* previous input through the source, the switch and the DAC in four cycles.
-.param tstart = '4.5*period'
+* input), and tstart (the edge that accepts START). The converter tracks vprev
+* while idle after reset. The source steps to vnext on the edge that accepts
+* START, so the sample settles from the previous input through the source, the
+* switch and the DAC in four cycles.
 
 * supplies
 vdd   vdd   0 {vdd}
@@ -29,9 +29,11 @@ cinp vinp 0 2p
 cinn vinn 0 2p
 
 * digital inputs, 50 Ohm and 1 ns edges; CLK rises at odd half periods
+* RST_N rises before the first clock edge and the reset synchroniser takes
+* two edges, so tstart may be the third rising edge (2.5 periods) or later.
 vclk   clk_src   0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-vrst   rst_src   0 pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
-vstart start_src 0 pwl(0 0 {4*period} 0 {4*period+1n} {vdd} {5*period} {vdd} {5*period+1n} 0)
+vrst   rst_src   0 pwl(0 0 {period/4} 0 {period/4+1n} {vdd})
+vstart start_src 0 pwl(0 0 {tstart-period/2} 0 {tstart-period/2+1n} {vdd} {tstart+period/2} {vdd} {tstart+period/2+1n} 0)
 vmode  mode_src  0 {mode*vdd}
 rclk   clk_src   clk   50
 rrst   rst_src   rst_n 50

@@ -18,9 +18,13 @@ LEVELS = [-0.116, 0.810, -0.579, 0.347, -0.810, 0.116, 0.579, -0.347]
 
 # clock period, MODE level, print step and largest time step
 MODES = {
-    "fast": (62.5e-9, 0, 1e-9, 2e-9),
+    "fast": (62.5e-9, 0, 1e-9, 5e-9),
     "quiet": (250e-9, 1, 2e-9, 5e-9),
 }
+
+# clock periods before the edge that accepts START, and after it
+PREAMBLE = 2.5
+SPAN = 16
 
 VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(xdut.sample) v(inp) v(inn)"
 MEASURES = ("power_uw", "ref_uw")
@@ -30,18 +34,19 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 def deck(mode, index, header, netlist):
     """Deck of one conversion, from reset, of input LEVELS[index] after LEVELS[index - 1]."""
     period, level, step, largest = MODES[mode]
-    start = 4.5 * period
-    stop = start + 16.5 * period
+    start = PREAMBLE * period
+    stop = start + SPAN * period
     return f"""* {mode} conversion {index + 1} of {len(LEVELS)}
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/zansar.spice"
-.param period={period:g} mode={level} vprev={LEVELS[index - 1]} vnext={LEVELS[index]}
+.param period={period:g} mode={level} vprev={LEVELS[index - 1]} vnext={LEVELS[index]} tstart={start:g}
 .include "{ROOT}/benches/conversion.inc"
 
+.options klu
 .tran {step:g} {stop:g} 0 {largest:g}
-.meas tran idd  avg i(vdd)      from={start:g} to={start + 16 * period:g}
-.meas tran iref avg i(vref_src) from={start:g} to={start + 16 * period:g}
+.meas tran idd  avg i(vdd)      from={start:g} to={stop:g}
+.meas tran iref avg i(vref_src) from={start:g} to={stop:g}
 .meas tran power_uw param='-idd*vdd*1e6'
 .meas tran ref_uw   param='-iref*0.9*1e6'
 
