@@ -6,10 +6,11 @@ Design review of zansar
 
 The plan was reviewed before design work, by reading it against the
 specification and working concrete cases through it. A second reading of the
-plan added case R1. Each finding below names the failing case, its severity,
-the fix taken, and the row or run that covers it. Figures come from the
-schematic unless marked otherwise, and from the sign-off run named in
-section 2.
+plan added case R1, and the plan's move to a static preamplifier added DR10
+to DR13. Each finding below names the failing case, its severity, the fix
+taken, and the row or run that covers it. Comparator figures come from the
+extraction of the drawn comparator, the others from the schematic, and all
+from the sign-off run named in section 2 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,9 @@ section 2.
        comes out 1.5 to 2.6.
      - serious
      - Only the outputs are reset, each output carries a 5 um by 5 um MIM
-       load (C_L of about 137 fF against 8.3 fF on a drain), and a MIM charge
+       load (C_L of about 155 fF against 9.5 fF on a drain, once drawn), and a MIM charge
        dump on the common source takes the charge that node collects in reset.
-     - t0_fast and t0_quiet at every corner: ratio_fast 0.97 at tt and 1.19 at ss_cold (0.77 at ff_hot is the lowest), ratio_quiet 1.06 at tt and 1.12 at ss_cold
+     - t0_fast and t0_quiet at every corner: ratio_fast 0.950 at tt and 1.057 at ss_cold (0.786 at ff_hot is the lowest), ratio_quiet 1.031 at tt and 1.028 at ss_cold
    * - DR2
      - A constant-current tail built as two sinks on the pair's drains turns
        their mismatch into a differential signal, 6 to 9 mV of fast-mode
@@ -36,21 +37,21 @@ section 2.
      - serious
      - The second tail is one mirror device at the pair's common source, where
        its mismatch is common mode.
-     - offset_fast and offset_quiet, 40 fixed-seed samples at tt: sigma 4.23 mV in fast mode and 3.96 mV in quiet mode, within the 5 mV row but above the plan's 3.5 mV budget, because the input pair dominates
+     - offset_fast and offset_quiet, 40 fixed-seed samples at tt: sigma 3.08 mV in fast mode and 3.07 mV in quiet mode, within the 5 mV row and the plan's 4 mV budget, now that the preamplifier's pair sets most of it
    * - DR3
      - A noise budget set at 27 C lands on the 0.5 mV row at ff_hot, where kT is
        higher and gm/Id and |Vthp| are lower.
      - serious
      - The latch PMOS are 1 um long, which raises |Vthp| at ff_hot, and the
        output loads are sized for the noise there.
-     - noise_quiet at every corner: 0.379 mV rms at ff_hot and 0.186 mV at tt (estimates from .noise), within the 0.5 mV row but above the 0.35 mV stretch target, which the model will judge
+     - noise_quiet at every corner: 0.359 mV rms at ff_hot and 0.168 mV at tt (estimates from .noise), within the 0.5 mV row but above the 0.35 mV stretch target, which the model will judge
    * - DR4
      - A 0.15 um latch PMOS reaches |Vthp| of about 0.95 V at ss_cold, and the
        outputs stall before it conducts.
      - serious
      - Low-threshold latch PMOS, long low-threshold latch NMOS, and a
        low-threshold input pair so that the tails keep their drain voltage.
-     - delay_fast, delay_quiet and the t0 rows at ss_cold: at ss_cold, 3.63 ns fast and 7.72 ns quiet, with t0 ratios of 1.19 and 1.12
+     - delay_fast, delay_quiet and the t0 rows at ss_cold: at ss_cold, 4.33 ns fast and 14.02 ns quiet, with t0 ratios of 1.057 and 1.028
    * - DR5
      - A driver sized by a small-signal rule slews at ss_cold and leaves about
        75 mV of the bit-8 step at the next strobe.
@@ -74,17 +75,20 @@ section 2.
        the converter bench runs each conversion from reset in its own
        single-thread ngspice run, two at a time a corner.
      - The back-to-back deck and the split bench agree within one code
-       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim and under the 60-minute bound; a looser tolerance for the converter runs was tried and not kept.
+       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes.
    * - DR8
      - At 90% of full scale the end of a decision drives one input device into
        triode, and about 2 mV reaches the top plates.
      - moderate
-     - Each input also drives a copy of its device with source and drain on
-       STROBE, which returns the pair's charge. The step left after a decision
-       is now small, but spikes under 1 ns at the strobe edges remain above
-       the row.
+     - Three attempts with copies of the input devices clocked by STROBE only
+       moved the spikes in time (kickback design-failure note). A static
+       preamplifier now sits between the plates and the dual-tail stage, so no
+       device whose source moves with the strobe hangs on a plate, and its
+       pair's gate-drain coupling is held by a MIM on its common source and
+       standard-threshold neutralisers (preamplifier kickback design-failure
+       note).
      - kickback_fast and kickback_quiet, each the worse of 1 mV and 90% of
-       full scale: 17.3 mV fast (ff_hot) and 11.0 mV quiet (ss_hot), 0.85 to 2.01 mV at the 1 mV input, with at most 0.20 mV left 40 ns after the decision. The rows are pending, with the three attempts in the kickback design-failure note
+       full scale: 0.458 mV fast and 0.211 mV quiet (both ff_hot), 0.022 mV at the 1 mV input, with at most 0.022 mV left 40 ns after the decision
    * - DR9
      - At 1.62 V and -40 C with 0.9 V on the switch, a W/L of 5 gives 15 to
        35 kOhm, and a step between inputs is not settled after 250 ns.
@@ -92,6 +96,60 @@ section 2.
      - The switch NMOS is 15 um by 0.5 um and the PMOS 20 um by 0.35 um, both
        low threshold. The converter bench steps the input before every sample.
      - switch_ron at every corner and linearity_fast at ss_cold: 0.92 kOhm at ss_cold, and a fit of 0.13 LSB there
+   * - DR10
+     - With diode-connected PMOS loads the preamplifier's outputs, which are
+       the dual-tail gates, sit at VDD less a PMOS |Vgs| and move by about
+       0.7 V over the corners, so the 60 uA tail falls into triode at ss_cold
+       and the clocked tail carries 1.7 times its current at ff_hot.
+     - serious
+     - Long standard-threshold PMOS current sources carry the pair current, and
+       two 11.7 um segments of p+ poly a side to VREF set the gain and hold the
+       common mode, with no loop. Every mirror of the preamplifier is built of
+       the bias diode's 2 um fingers, and its loads of their diode's
+       (preamplifier common-mode design-failure note).
+     - The t0 and delay benches print the gates' common mode before the strobe,
+       its lowest point and the common source over t0. On the extracted
+       layout: 0.903 V at ss_cold and 0.920 V at ff_hot (lowest 0.856 V and
+       0.850 V in fast mode), with the fast common source at 0.079 V and
+       0.141 V (t0 windows). At the crossings, in the table Comparator at the
+       crossing corners: 0.906 V at ff devices with high passives and 0.916 V
+       at ss devices with low passives, with the common source at 0.165 V and
+       0.089 V. delay_fast 4.33 ns at ss_cold
+   * - DR11
+     - In quiet mode at ff_hot 1/(2 t0) is 0.3 to 0.5 GHz, near the
+       preamplifier's gain-bandwidth, so above its pole the dual-tail stage's
+       noise is not divided, and the row is missed.
+     - serious
+     - The preamplifier tail is 24 uA, the dual-tail pair is 3 um by 0.25 um,
+       the critical nets of the drawing are kept short (PAP and PAN under
+       11 fF of wiring), and the clocked tail is 1.7 um long, which sets t0
+       at ff_hot (preamplifier noise-band design-failure note).
+     - noise_quiet at every corner, with the gain-bandwidth printed beside it:
+       on the extracted layout 0.359 mV rms at ff_hot, with a gain-bandwidth of
+       0.96 GHz against a band of 0.275 GHz (3.5 times). Of the noise at
+       ff_hot, the preamplifier pair gives 66% of the power, its loads 18%, the
+       poly resistors 8% and the dual-tail pair 7% (noise summary of that run)
+   * - DR12
+     - Low-threshold PMOS loads match badly (13.9 mV um), and a 1 um2 diode
+       load alone adds 4.9 mV of offset sigma at a gain of 4.
+     - serious
+     - The loads are standard-threshold current sources, six 2 um by 2 um
+       fingers a side, whose mismatch is referred to the input by gm_p/gm_n.
+     - offset_loads, a project row, prints the loads' share from a replica load
+       pair with its own mismatch draw, referred by the pair's gm:
+       0.76 mV sigma of 40 samples at tt, beside offset_fast 3.08 mV and
+       offset_quiet 3.07 mV, both on the extracted layout
+   * - DR13
+     - The strobe's kick dips the dual-tail gates, the tails must remove
+       another 10 to 15 fC, and ratio_fast reaches about 1.29 at ss_cold.
+     - moderate
+     - The dual-tail pair is small (its gate charge is what dips the gates),
+       and the charge dump and the clocked tail are sized to hold 10% of
+       margin on both t0 rows (0.77 to 1.17).
+     - t0_fast and t0_quiet at every corner on the extracted layout:
+       ratio_fast 0.786 (ff_hot) to 1.057 (ss_cold), ratio_quiet 0.949
+       (ss_hot) to 1.033 (ff_hot); the gates dip by 47 mV at ss_cold and
+       70 mV at ff_hot in fast mode
    * - R1
      - Weak pull-ups at ss_cold leave 9 mV of the bit-8 step at the strobe. The
        eight linearity inputs stay at least 96 mV from decisions 2 and 3, so
@@ -105,7 +163,8 @@ section 2.
 2. Runs
 -------
 
-The figures of section 1 come from these runs, all on the schematic.
+The figures of section 1 come from these runs. The first is the sign-off
+run, and the others are named in the findings.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +172,24 @@ The figures of section 1 come from these runs, all on the schematic.
 
    * - Run
      - Figures
-   * - ``signoff run signoff/zansar.toml`` in ``.ci/run``, on a clean clone of
-       the commit that carries this table
-     - every row's figure at tt, ss_hot, ss_cold and ff_hot, and the converter
-       codes, gain and power (listed in the README)
+   * - ``signoff run signoff/comparator.toml`` and ``signoff run
+       signoff/zansar.toml`` in ``.ci/run``, on a clean clone of commit
+       3791da2, whose circuits, layout script, benches and configuration are
+       those of the commit that carries this table
+     - every row's figure at tt, ss_hot, ss_cold and ff_hot, the comparator's
+       from its extraction, the converter codes, gain and power (listed in the
+       README), the figures that the t0, delay and noise benches print beside
+       their rows, and the 13.1 minutes of DR7
+   * - ``make crossings`` on the same commit, which writes the table
+       Comparator at the crossing corners
+     - the common mode and common source of DR10 at the two crossings
+   * - a copy of the ff_hot noise run of the sign-off run, with a noise summary
+       of every device (``pts_per_summary``), outside the project
+     - the shares of the noise in DR11
+   * - ``signoff sim`` of the comparator benches on copies of the repository
+       with edited sizes, on the schematic and on extractions, as named in each
+       preamplifier design-failure note
+     - the steps that led to the sizes of DR10 to DR13
    * - ``signoff sim signoff/zansar.toml adc_fast --corner tt`` with the
        back-to-back deck, before the converter bench was split (the deck is
        now the ``adc_burst`` bench)
@@ -134,6 +207,6 @@ The figures of section 1 come from these runs, all on the schematic.
    * - ``signoff sim`` of the shortest benches and adc_fast, outside CI, with
        two corners added in a copy of the configuration (ss devices with low
        passives at -40 C, ff devices with high passives at 125 C, both at
-       1.62 V), on the circuits as committed here
-     - t0_fast at 0.689 at the second corner, below its row, and every other
-       row met (comparator t0 crossing design-failure note)
+       1.62 V), on the first build's comparator
+     - t0_fast at 0.689 at the second corner, below its row, then (comparator
+       t0 crossing design-failure note)

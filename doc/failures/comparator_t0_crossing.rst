@@ -21,3 +21,15 @@ on the schematic: delay_fast 3.00 and 3.15 ns, delay_quiet 6.61 and 7.28 ns,
 noise_quiet 0.117 and 0.392 mV rms (estimates), dac_ktc 0.041 and 0.044 mV,
 dac_settling at most 0.0018 LSB, switch_ron at most 0.92 kOhm, and
 linearity_fast 0.59 and 0.18 LSB with 22.1 and 30.7 uW of supply power.
+
+With the preamplifier
+---------------------
+
+The crossings are now a make target. ``make crossings`` runs every
+comparator bench at ff devices with high passives (1.62 V, 125 C) and at ss
+devices with low passives (1.98 V, -40 C), through ``signoff sim
+signoff/crossings.toml``, and writes the table Comparator at the crossing
+corners. On the extraction of the drawn comparator at commit 3791da2 every
+row was met. The lowest t0 ratio was 0.754 (t0_fast at ff devices with high
+passives), and t0_quiet was 0.831 there. The crossing's margin on t0_fast
+(7.7%) is below the 10% held at the four corners of CI.
