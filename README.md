@@ -55,7 +55,7 @@ The project's own rows, from the design review, are met in the same run. They ar
 | preamp_settling, error 25 ns after a 0.9 V step, referred to the input | at most 0.1 LSB | 0.0042 LSB | ss_cold | extracted layout |
 | offset_loads, the PMOS loads' share of the offset sigma | at most 1 mV | 0.76 mV | tt | extracted layout, replica loads |
 
-The drawn comparator is signed off on its own in the same CI run by `signoff run signoff/comparator.toml`, which ended in SIGNOFF PASS. Magic's DRC and the kit's KLayout deck found no error, netgen matched 49 devices and 10 ports, the cell is 3,520 um2 with 281 fF of wiring, the planted layout fault (a dropped source contact on one finger of the preamplifier pair) failed LVS as it must, and the locked noise row, run on the comparator alone with its bias from a kit NMOS diode, gave 0.359 mV rms at ff_hot. The comparator's delay against overdrive at tt, from `make plots` on the same extraction, is drawn in `doc/comparator_delay.png` (3.08 ns in fast mode and 10.87 ns in quiet mode at 1 mV, 1.34 ns and 4.05 ns at 100 mV), and the layout in `doc/comparator_layout.png`. Every comparator row is also met where the passives cross the transistors (ff devices with high passives at 1.62 V and 125 C, and ss devices with low passives at 1.98 V and -40 C), in the table Comparator at the crossing corners, written by `make crossings` on the same extraction, where the lowest t0 ratio is 0.754.
+The drawn comparator is signed off on its own in the same CI run by `signoff run signoff/comparator.toml`, which ended in SIGNOFF PASS. Magic's DRC and the kit's KLayout deck found no error, netgen matched 49 devices and 10 ports, the cell is 3,520 um2 with 281 fF of wiring, the planted layout fault (a dropped source contact on one finger of the preamplifier pair) failed LVS as it must, and the locked noise row, run on the comparator alone with its bias from a kit NMOS diode, gave 0.359 mV rms at ff_hot. The noise benches also print the preamplifier's gain-bandwidth (0.96 GHz at ff_hot, 3.5 times the quiet noise band there), and the noise of one kit poly resistor segment against an ideal resistor of the same value (a ratio of 1.000 at every corner), since the poly resistors carry 8% of the noise power at ff_hot. The comparator's delay against overdrive at tt, from `make plots` on the same extraction, is drawn in `doc/comparator_delay.png` (3.08 ns in fast mode and 10.87 ns in quiet mode at 1 mV, 1.34 ns and 4.05 ns at 100 mV), and the layout in `doc/comparator_layout.png`. Every comparator row is also met where the passives cross the transistors (ff devices with high passives at 1.62 V and 125 C, and ss devices with low passives at 1.98 V and -40 C), in the table Comparator at the crossing corners, written by `make crossings` on the same extraction, where the lowest t0 ratio is 0.754.
 
 The converter's codes at the four corners of the same run are listed below, with the gain of the whole front end (1 at an exact full scale of 1.8 V) and the supply and reference power. At ff_hot the preamplifier's outputs sit 20 mV above VREF, so its poly resistors return a little current into the reference, and the reference power comes out negative.
 
