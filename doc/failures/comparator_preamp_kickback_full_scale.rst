@@ -50,5 +50,7 @@ differential signal, so it costs no bandwidth.
 With the 24 uA tail and the drawing's wiring added to the schematic, the
 5 um neutraliser gave 0.60 mV at ff_hot, and the same command with a
 neutraliser of 4 um gave 0.50 mV, of 3 um 0.44 mV, and of 4 um with a
-13 um by 13 um MIM on PCS 0.48 mV. The 3 um neutraliser was kept, with
-0.026 mV at 1 mV.
+13 um by 13 um MIM on PCS 0.48 mV, with 0.026 mV at 1 mV for the 3 um one.
+The neutraliser went to 2 um with the changes of the third extraction
+(comparator layout design-failure note), where the drawing's asymmetry, not
+the neutraliser, set the 1 mV figure.

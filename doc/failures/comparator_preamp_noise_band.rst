@@ -68,5 +68,6 @@ raised to 24 uA, with the resistors cut to 2 x 11.7 um a side, and the
 neutralisers to 3 um. With 8 fF added on each preamplifier output and the
 drawing's wiring added on the other critical nets, the same benches on the
 schematic gave noise_quiet 0.345 mV, a gain-bandwidth of 4.6 times the band
-at ff_hot, and delay_quiet 17.4 ns at ss_hot. The figures of the drawn
-comparator are those of the sign-off run in the README.
+at ff_hot, and delay_quiet 17.4 ns at ss_hot. The third extraction moved the
+clocked tail to 1.7 um (comparator layout design-failure note). The figures
+of the drawn comparator are those of the sign-off run in the README.
