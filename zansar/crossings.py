@@ -4,12 +4,13 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import simlog
+
+ROOT = simlog.ROOT
 CORNERS = ("ff_high", "ss_low")
 BENCHES = ("noise", "t0", "delay", "kickback", "preamp")
 BENCH_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -46,8 +47,8 @@ def figures(log):
         if match := ROW_LINE.match(line):
             judged.add(match[1])
         elif match := BENCH_LINE.match(line):
-            for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", match[3]):
-                values[(f"{match[1]}.{name}", match[2])] = float(value)
+            for name, value in simlog.figures(match[3]).items():
+                values[(f"{match[1]}.{name}", match[2])] = value
     return values, judged
 
 
@@ -91,12 +92,8 @@ def table(log, config):
 
 def simulate(log):
     """Run every comparator bench at both crossings and keep the output in log."""
-    command = ["signoff", "sim", "signoff/crossings.toml", *BENCHES, "--corner", ",".join(CORNERS),
-               "--samples", "0", "--out", "build/signoff/crossings"]
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(done.stdout)
-    return done.stdout
+    return simlog.run(["signoff/crossings.toml", *BENCHES, "--corner", ",".join(CORNERS),
+                       "--samples", "0", "--out", "build/signoff/crossings"], log)
 
 
 def main(argv=None):

@@ -4,11 +4,12 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import simlog
+
+ROOT = simlog.ROOT
 OVERDRIVES_MV = (1, 2, 5, 10, 20, 50, 100)
 LINE = re.compile(r"^delay (\w+) overdrive=([0-9.]+)m: (.*)$", re.M)
 
@@ -21,9 +22,9 @@ def delays(log):
     """{overdrive_mv: (td_fast_ns, td_quiet_ns)} from signoff sim output."""
     found = {}
     for match in LINE.finditer(log):
-        values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", match[3]))
+        values = simlog.figures(match[3])
         try:
-            found[float(match[2])] = (float(values["td_fast_ns"]), float(values["td_quiet_ns"]))
+            found[float(match[2])] = (values["td_fast_ns"], values["td_quiet_ns"])
         except KeyError:
             raise PlotError(f"no delay at {match[2]} mV: {match[3][:120]}") from None
     missing = [level for level in OVERDRIVES_MV if level not in found]
@@ -34,12 +35,8 @@ def delays(log):
 
 def simulate(corner, jobs, log):
     levels = ",".join(f"{level}m" for level in OVERDRIVES_MV)
-    command = ["signoff", "sim", "signoff/zansar.toml", "delay", "--corner", corner, "--at",
-               f"overdrive={levels}", "-j", str(jobs), "--out", "build/signoff/delay_curve"]
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(done.stdout)
-    return done.stdout
+    return simlog.run(["signoff/zansar.toml", "delay", "--corner", corner, "--at", f"overdrive={levels}",
+                       "-j", str(jobs), "--out", "build/signoff/delay_curve"], log)
 
 
 def plot(found, corner, out):
