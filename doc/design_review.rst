@@ -174,8 +174,9 @@ run, and the others are named in the findings.
      - Figures
    * - ``signoff run signoff/comparator.toml`` and ``signoff run
        signoff/zansar.toml`` in ``.ci/run``, on a clean clone of commit
-       3791da2, whose circuits, layout script, benches and configuration are
-       those of the commit that carries this table
+       b6be260, whose circuits, layout script, benches and configuration are
+       those of the commit that carries this table, and the same run of
+       commit 3791da2, which gave the same figures
      - every row's figure at tt, ss_hot, ss_cold and ff_hot, the comparator's
        from its extraction, the converter codes, gain and power (listed in the
        README), the figures that the t0, delay and noise benches print beside

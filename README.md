@@ -20,7 +20,7 @@ The comparator has a static preamplifier on the top plates, a low-threshold NMOS
 
 ## 2. Results
 
-Every row of the specification's limits is listed below with its worst figure over the corners that it names. All figures come from one run, `signoff run signoff/zansar.toml` in `.ci/run` on a clean clone of commit 3791da2, on 2026-12-25. That commit's circuits, layout script, benches and configuration are those of this commit, which adds only documents. The comparator rows, the linearity rows and the power row simulate the comparator's C-only extraction of `layout/comparator.py`. The DAC, the sampling switch and the bias cell are not drawn, so they are simulated from their schematics, and the model rows wait for the model. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with the kit's high passives at ss and low ones at ff.
+Every row of the specification's limits is listed below with its worst figure over the corners that it names. All figures come from one run, `signoff run signoff/zansar.toml` in `.ci/run` on a clean clone of commit b6be260, on 2026-12-25. That commit's circuits, layout script, benches and configuration are those of this commit, which adds only documents. An earlier CI run of commit 3791da2, before the two noise benches shared one body, gave the same figures to the last digit. The comparator rows, the linearity rows and the power row simulate the comparator's C-only extraction of `layout/comparator.py`. The DAC, the sampling switch and the bias cell are not drawn, so they are simulated from their schematics, and the model rows wait for the model. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with the kit's high passives at ss and low ones at ff.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The converter's codes at the four corners of the same run are listed below, with
 | ff_hot | 443, 989, 170, 716, 34, 580, 853, 307 | 0.13 | 1.036 | 118.9 | -0.31 |
 | tt, quiet mode | 443, 985, 173, 715, 38, 580, 850, 308 | 0.66 | 1.028 | 62.9 | 0.03 |
 
-The whole CI run, `bash .ci/run` with an empty HOME on a clean clone of commit 3791da2, took 13.1 minutes of wall time and 91 minutes of CPU time on 8 cores, inside the specification's 30 minutes. The converter runs now use KLU, a 5 ns step limit in fast mode and a shorter reset preamble, which cut one conversion from 2.46 to 1.56 CPU minutes at tt with the same codes (converter bench design-failure note). The design review's findings and the runs that answer them are in the design review of zansar, in its sections 1 and 2.
+The whole CI run, `bash .ci/run` with an empty HOME on a clean clone of commit b6be260, took 13.4 minutes of wall time and 97 minutes of CPU time on 8 cores, inside the specification's 30 minutes. The converter runs now use KLU, a 5 ns step limit in fast mode and a shorter reset preamble, which cut one conversion from 2.46 to 1.56 CPU minutes at tt with the same codes (converter bench design-failure note). The design review's findings and the runs that answer them are in the design review of zansar, in its sections 1 and 2.
 
 ## 3. Pins
 
