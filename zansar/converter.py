@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import capture, report
+from . import capture, model, report
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -107,14 +107,38 @@ def run(mode, folder, header, netlist, vdd, jobs=4, ngspice="ngspice"):
     return lines
 
 
+def model_agreement(folder, header, netlist, lines, jobs=2, ngspice="ngspice"):
+    """The noiseless model's codes for LEVELS, from block runs at this corner,
+    and their largest distance from the transistors' codes among the figures.
+
+    The transistor runs carry no mismatch draw, so the model runs without
+    mismatch, kT/C and comparator noise.
+    """
+    figures = dict(lines)
+    try:
+        codes = [int(figures[f"code{index + 1}"]) for index in range(len(LEVELS))]
+    except KeyError as error:
+        raise capture.CaptureError(f"the transistor runs give no {error.args[0]}") from None
+    parameters = model.measure(folder / "model_blocks", header, netlist, modes=("fast",), noise=False,
+                               jobs=jobs, ngspice=ngspice)
+    found = model.convert(folder / "model", LEVELS, parameters.plusargs(noise=False), "fast")
+    return ([(f"model_code{index + 1}", code) for index, code in enumerate(found)]
+            + [("model_lsb", max(abs(mine - theirs) for mine, theirs in zip(found, codes)))])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zansar.converter", description="Eight DC conversions of zansar on transistors.")
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
-    return report.command("zansar.converter", ("DIR", "HEADER", "NETLIST", "VDD"),
-                          lambda env: run(args.mode, Path(env["DIR"]), env["HEADER"], env["NETLIST"],
-                                          env["VDD"], args.jobs))
+
+    def work(env):
+        lines = run(args.mode, Path(env["DIR"]), env["HEADER"], env["NETLIST"], env["VDD"], args.jobs)
+        if args.mode == "fast":
+            lines += model_agreement(Path(env["DIR"]), env["HEADER"], env["NETLIST"], lines, min(args.jobs, 2))
+        return lines
+
+    return report.command("zansar.converter", ("DIR", "HEADER", "NETLIST", "VDD"), work)
 
 if __name__ == "__main__":
     sys.exit(main())
