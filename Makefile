@@ -22,14 +22,27 @@ all: logic dac build/gds/comparator.gds
 # Controller
 # ------------------------------------------------------------------------------
 
-logic: build/sar_logic.v build/sar_logic.spice
+logic: build/sar_logic.v build/flow/sar_logic.v build/sar_logic.spice
 
 build/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl flow/dac_pair.v flow/abc.constr
 	@mkdir -p build
 	TMPDIR=/tmp $(YOSYS) -q -l build/synth.log -c flow/synth.tcl
 
-build/sar_logic.spice: build/sar_logic.v rtl/netlist_spice.py
-	$(PYTHON) rtl/netlist_spice.py build/sar_logic.v $(HD_SPICE) $@
+# The converter runs simulate the routed netlist
+build/sar_logic.spice: build/flow/sar_logic.v rtl/netlist_spice.py
+	$(PYTHON) rtl/netlist_spice.py build/flow/sar_logic.v $(HD_SPICE) $@
+
+# ------------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+FLOW_SOURCES := flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/padding.tcl
+
+.PHONY: flow
+flow: build/flow/sar_logic.v
+
+build/flow/sar_logic.v: build/sar_logic.v $(FLOW_SOURCES)
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Comparator layout
@@ -42,7 +55,7 @@ build/gds/comparator.gds: layout/comparator.py
 	$(PYTHON_EXE) layout/comparator.py $@
 
 # ------------------------------------------------------------------------------
-# Controller testbench, on the RTL and on the gate netlist
+# Controller testbench, on the RTL and on the routed netlist
 # ------------------------------------------------------------------------------
 
 tb: build/sar_logic_tb_rtl.vvp build/sar_logic_tb_gates.vvp
@@ -57,9 +70,9 @@ build/sar_logic_tb_rtl.vvp: tb/sar_logic_tb.sv rtl/sar_logic.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ tb/sar_logic_tb.sv rtl/sar_logic.sv
 
-build/sar_logic_tb_gates.vvp: tb/sar_logic_tb.sv build/sar_logic.v
+build/sar_logic_tb_gates.vvp: tb/sar_logic_tb.sv build/flow/sar_logic.v
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ \
-	    tb/sar_logic_tb.sv build/sar_logic.v $(HD_MODELS)
+	    tb/sar_logic_tb.sv build/flow/sar_logic.v $(HD_MODELS)
 
 # ------------------------------------------------------------------------------
 # DAC netlist, committed beside its generator

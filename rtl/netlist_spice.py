@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # netlist_spice.py   gate netlist to SPICE subcircuit of kit cells
 # ------------------------------------------------------------------------------
-"""Write the synthesised sar_logic netlist as a SPICE subcircuit.
+"""Write a gate netlist of sar_logic as a SPICE subcircuit.
 
 Usage: netlist_spice.py NETLIST.v CELLS.spice OUTPUT.spice
 """
@@ -20,6 +20,10 @@ PORTS = (
     + ["READY", "VDD", "VSS"]
 )
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+
+# Fill, tap and decap cells carry no logic and are left out. Antenna diodes
+# stay, because they load their nets.
+PHYSICAL = re.compile(r"sky130_\w+__(?:fill|tapvpwrvgnd|decap|lpflow_decapkapwr)_\w+")
 
 IDENT = r"(?:\\\S+|[A-Za-z_][\w$]*)(?:\s*\[\d+\])?"
 
@@ -79,6 +83,8 @@ def read_netlist(path):
             aliases.append((bit_name(alias.group(1)), bit_name(alias.group(2))))
             continue
         instance = re.fullmatch(r"(\S+)\s+(\\\S+|\S+)\s*\((.*)\)", statement, re.S)
+        if instance and PHYSICAL.fullmatch(instance.group(1)):
+            continue
         if instance and instance.group(1).startswith("sky130_"):
             pins = {}
             for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", instance.group(3)):
