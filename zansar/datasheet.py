@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------------------
+# datasheet.py   datasheet curves from a sign-off run's own output
+# ------------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, simlog, spectrum
+
+ROOT = simlog.ROOT
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
+CAPTURE = "model_capture.txt"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def printed(path):
+    """{name: value} of the 'name = value' lines of a log; the last one counts."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"no log: {error}") from None
+    return {name: float(value) for name, value in PRINTED.findall(text)}
+
+
+def need(values, names, where):
+    if missing := [name for name in names if name not in values]:
+        raise DatasheetError(f"{where}: no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def converter_codes(run, bench, corner):
+    """(inputs in mV, codes, model codes or None) of one converter run."""
+    log = Path(run) / "spec" / bench / corner / "command.log"
+    values = printed(log)
+    count = int(need(values, ["conversions"], log)[0])
+    inputs = need(values, [f"vin{index}_mv" for index in range(1, count + 1)], log)
+    codes = need(values, [f"code{index}" for index in range(1, count + 1)], log)
+    model = [f"model_code{index}" for index in range(1, count + 1)]
+    return inputs, codes, (need(values, model, log) if model[0] in values else None)
+
+
+def worst_sndr_corner(run):
+    """The corner whose model bench printed the lowest SNDR."""
+    found = {}
+    for corner in CORNERS:
+        log = Path(run) / "spec" / "model" / corner / "command.log"
+        found[corner] = need(printed(log), ["sndr_db"], log)[0]
+    return min(found, key=found.get)
+
+
+def comparator_figures(run, corner):
+    """(vn_quiet_mv, vn_fast_mv, td_quiet_ns, td_fast_ns) at one corner."""
+    noise = Path(run) / "spec" / "noise" / corner / "run.log"
+    delay = Path(run) / "spec" / "delay" / corner / "run.log"
+    return (need(printed(noise), ["vn_quiet_mv", "vn_fast_mv"], noise)
+            + need(printed(delay), ["td_quiet_ns", "td_fast_ns"], delay))
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def plot_spectrum(run, corner, out):
+    capture = Path(run) / "spec" / "model" / corner / CAPTURE
+    codes, cycles = spectrum.read_capture(capture)
+    result = spectrum.analyse(codes, cycles)
+    pyplot = _pyplot()
+    bins = np.arange(result.power.size) / len(codes)
+    figure, axes = pyplot.subplots(figsize=(6, 3.4), dpi=110)
+    axes.plot(bins, result.power, lw=0.8)
+    axes.set_xlim(0, 0.5)
+    axes.set_ylim(-130, 5)
+    axes.set_xlabel("frequency / sample rate")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_title(f"Model, quiet mode, {corner}: {len(codes)} samples, SNDR {result.sndr_db:.1f} dB, "
+                   f"ENOB {result.enob:.2f}", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+    return result
+
+
+def plot_codes(run, out):
+    pyplot = _pyplot()
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5.2), dpi=110, sharex=True,
+                                             gridspec_kw={"height_ratios": [2, 1]})
+    series = [("adc_fast", corner, f"fast, {corner}") for corner in CORNERS]
+    series.append(("adc_quiet", "tt", "quiet, tt"))
+    for bench, corner, label in series:
+        inputs, codes, model = converter_codes(run, bench, corner)
+        order = np.argsort(inputs)
+        x = np.asarray(inputs)[order]
+        y = np.asarray(codes)[order]
+        slope, intercept, residuals = fit.straight_line(x, y)
+        upper.plot(x, y, "o", ms=4, label=label)
+        lower.plot(x, residuals, "o-", ms=3, lw=0.8, label=label)
+        if model is not None:
+            lower.plot(x, np.asarray(model)[order] - y, "x", ms=5, color="0.3",
+                       label="model less transistors" if corner == "tt" and bench == "adc_fast" else None)
+    span = np.linspace(-0.9e3, 0.9e3, 3)
+    upper.plot(span, 512 + span / (1.8e3 / 1024), "k--", lw=0.6, label="ideal")
+    upper.set_ylabel("code")
+    upper.legend(fontsize=7, ncol=2)
+    upper.grid(True, alpha=0.3)
+    upper.set_title("Transistor codes, extracted comparator, against their straight-line fit", fontsize=9)
+    lower.axhline(3, color="r", lw=0.6)
+    lower.axhline(-3, color="r", lw=0.6)
+    lower.set_ylim(-3.5, 3.5)
+    lower.set_xlabel("differential input (mV)")
+    lower.set_ylabel("from fit (LSB)")
+    lower.grid(True, alpha=0.3)
+    lower.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+
+
+def plot_comparator(run, out):
+    values = [comparator_figures(run, corner) for corner in CORNERS]
+    pyplot = _pyplot()
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7, 3.2), dpi=110)
+    place = np.arange(len(CORNERS))
+    for axes, (quiet, fast), limits, unit, title in [
+            (left, (0, 1), (0.5, None), "mV rms", "input-referred noise (.noise estimate)"),
+            (right, (2, 3), (20, 5), "ns", "delay at 1 mV overdrive")]:
+        axes.bar(place - 0.2, [value[quiet] for value in values], 0.4, label="quiet mode")
+        axes.bar(place + 0.2, [value[fast] for value in values], 0.4, label="fast mode")
+        for limit, colour in zip(limits, ("C0", "C1")):
+            if limit is not None:
+                axes.axhline(limit, color=colour, ls="--", lw=0.8)
+        axes.set_xticks(place, CORNERS, fontsize=8)
+        axes.set_ylabel(unit)
+        axes.set_title(title, fontsize=9)
+        axes.grid(True, axis="y", alpha=0.3)
+    left.legend(fontsize=7)
+    figure.suptitle("Comparator, extracted layout; dashed lines are the limits", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zansar.datasheet",
+                                     description="Datasheet curves from the output of `signoff run signoff/zansar.toml`.")
+    parser.add_argument("run", type=Path, nargs="?", default=ROOT / "build/signoff/zansar")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--spectrum-corner", help="corner of the model spectrum; the lowest SNDR by default")
+    args = parser.parse_args(argv)
+    try:
+        corner = args.spectrum_corner or worst_sndr_corner(args.run)
+        result = plot_spectrum(args.run, corner, args.out / "model_spectrum.png")
+        plot_codes(args.run, args.out / "transistor_codes.png")
+        plot_comparator(args.run, args.out / "comparator_modes.png")
+    except (DatasheetError, spectrum.SpectrumError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"model spectrum at {corner}: SNDR {result.sndr_db:.2f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
