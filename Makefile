@@ -14,7 +14,7 @@ HD_MODELS := $(HD_LIBREF)/verilog/primitives.v $(HD_LIBREF)/verilog/sky130_fd_sc
 
 export PDK_ROOT
 
-.PHONY: all logic dac deps tb test convert burst crossings plots signoff clean
+.PHONY: all logic dac deps tb test convert burst crossings plots datasheet signoff clean
 
 all: logic dac build/gds/comparator.gds
 
@@ -105,6 +105,10 @@ burst: all
 plots: deps all
 	$(PYTHON) -m zansar.delay_plot doc/comparator_delay.png
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/comparator.gds doc/comparator_layout.png
+
+# datasheet curves from the last `make signoff` or CI run
+datasheet: deps
+	$(PYTHON) -m zansar.datasheet build/signoff/zansar --out doc
 
 # comparator benches where the passives cross the transistors, outside CI
 crossings: deps all

@@ -44,7 +44,7 @@ from the sign-off run named in section 2 unless another run is named.
      - serious
      - The latch PMOS are 1 um long, which raises |Vthp| at ff_hot, and the
        output loads are sized for the noise there.
-     - noise_quiet at every corner: 0.359 mV rms at ff_hot and 0.168 mV at tt (estimates from .noise), within the 0.5 mV row but above the 0.35 mV stretch target, which the model will judge
+     - noise_quiet at every corner: 0.359 mV rms at ff_hot and 0.168 mV at tt (estimates from .noise), within the 0.5 mV row. The model carries the same figure, so its stretch row of 0.35 mV is missed at ff_hot by 2.6%; a stretch row gates nothing
    * - DR4
      - A 0.15 um latch PMOS reaches |Vthp| of about 0.95 V at ss_cold, and the
        outputs stall before it conducts.
@@ -64,9 +64,15 @@ from the sign-off run named in section 2 unless another run is named.
      - The top-plate parasitics shrink every DAC step, so a model with an
        exact gain misses the transistor codes by 2 to 5 LSB at the ends.
      - serious
-     - The model is not built yet. The converter runs print the front end's
-       gain, 1.021 to 1.036 over the corners, about 10 to 17 LSB at 90% of full scale, for the model to take.
-     - model_agreement, pending until the model exists
+     - The model takes the sampling gain, the top-plate parasitic (105 to
+       115 fF a side), the offset and the bow of the switch, DAC and
+       comparator together from a front-end transient at the same corner,
+       with 17 sampled inputs, none of them a converter input (model
+       front-end bow design-failure note).
+     - model_agreement at every corner: the noiseless model gives exactly the
+       transistor codes at tt, ss_hot and ss_cold, and one code apart at
+       ff_hot (model_lsb 0, 0, 0 and 1, against 1 LSB); the converter runs
+       give a front-end gain of 1.021 to 1.037
    * - DR7
      - An eight-conversion run of the whole converter with the controller as
        transistors may not fit the CI time.
@@ -75,7 +81,7 @@ from the sign-off run named in section 2 unless another run is named.
        the converter bench runs each conversion from reset in its own
        single-thread ngspice run, two at a time a corner.
      - The back-to-back deck and the split bench agree within one code
-       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes.
+       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes. With the model, the logic bench, the flow and the routed controller in the converter runs, the CI run on a clean clone of commit 3850f9a took 19.0 minutes and 133 CPU minutes.
    * - DR8
      - At 90% of full scale the end of a decision drives one input device into
        triode, and about 2 mV reaches the top plates.
@@ -174,17 +180,21 @@ run, and the others are named in the findings.
      - Figures
    * - ``signoff run signoff/comparator.toml`` and ``signoff run
        signoff/zansar.toml`` in ``.ci/run``, on a clean clone of commit
-       b6be260, whose circuits, layout script, benches and configuration are
-       those of the commit that carries this table, and the same run of
-       commit 3791da2, which gave the same figures
+       3850f9a, whose circuits, layout script, benches and configuration are
+       those of the commit that carries this table
      - every row's figure at tt, ss_hot, ss_cold and ff_hot, the comparator's
-       from its extraction, the converter codes, gain and power (listed in the
-       README), the figures that the t0, delay and noise benches print beside
-       their rows, and the 13.1 minutes of DR7
-   * - ``make crossings`` on the same commit, which writes the table
+       from its extraction, the converter codes, gain and power and the
+       model's parameters (listed in the datasheet), the figures that the t0,
+       delay and noise benches print beside their rows, and the 19.0 minutes
+       of DR7
+   * - the same run on clean clones of commits b6be260 and 3791da2, before
+       the model, the logic bench and the flow, with the synthesised
+       controller in the converter runs
+     - the same comparator figures, and the 13.1 minutes of DR7
+   * - ``make crossings`` on commit b6be260, whose comparator is this one, which writes the table
        Comparator at the crossing corners
      - the common mode and common source of DR10 at the two crossings
-   * - a copy of the ff_hot noise run of the sign-off run, with a noise summary
+   * - a copy of the ff_hot noise run of the sign-off run of commit b6be260, with a noise summary
        of every device (``pts_per_summary``), outside the project
      - the shares of the noise in DR11
    * - ``signoff sim`` of the comparator benches on copies of the repository

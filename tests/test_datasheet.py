@@ -54,3 +54,36 @@ def test_garbled_count_fails(tmp_path):
     write_log(tmp_path, "adc_fast", "tt", "command.log", "conversions = 2\ncode1 = 443\nvin1_mv = -116\nvin2_mv = 810\n")
     with pytest.raises(datasheet.DatasheetError, match="code2"):
         datasheet.converter_codes(tmp_path, "adc_fast", "tt")
+
+
+@pytest.mark.parametrize("measured", [[("tt", 0.17, "mV"), ("ff_hot", 0.36, "mV")],
+                                      [("ff_hot", 0.36, "mV"), ("tt", 0.17, "mV")]])
+def test_characteristic_takes_the_worst_of_a_max_row(measured):
+    limit, figure, where, status = datasheet.characteristic({"max": 0.5}, measured)
+    assert (limit, figure, where, status) == ("at most 0.5", "0.36", "ff_hot", "met")
+
+
+@pytest.mark.parametrize("measured", [[("tt", 59.2, "dB"), ("ss_cold", 56.9, "dB")],
+                                      [("ss_cold", 56.9, "dB"), ("tt", 59.2, "dB")]])
+def test_characteristic_takes_the_least_of_a_min_row(measured):
+    assert datasheet.characteristic({"min": 57}, measured) == ("at least 57", "56.9", "ss_cold", "missed")
+
+
+def test_characteristic_of_a_range_row_and_a_stretch_row():
+    measured = [("tt", 0.95, ""), ("ff_hot", 0.79, ""), ("ss_cold", 1.06, "")]
+    assert datasheet.characteristic({"min": 0.7, "max": 1.3}, measured) == (
+        "0.7 to 1.3", "0.79 to 1.06", "ff_hot, ss_cold", "met")
+    assert datasheet.characteristic({"max": 0.35, "stretch": True}, [("ff_hot", 0.359, "mV")])[3] == "missed, stretch"
+    assert datasheet.characteristic({"max": 1}, [])[1:] == ("not measured", "", "missed")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no values"):
+        datasheet.values(tmp_path)
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nnoise_quiet,tt,abc,mV,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.values(tmp_path)

@@ -1,0 +1,402 @@
+zansar: 10-bit differential SAR ADC on SKY130
+=============================================
+
+1. Description
+--------------
+
+zansar is a 10-bit differential successive-approximation ADC hard macro on
+SKY130 for the housekeeping channel of a power-management chip. It converts a
+1.8 V peak-to-peak differential input around 0.9 V at 1 MS/s in fast mode, on
+a 16 MHz clock, and at 250 kS/s in quiet mode, on a 4 MHz clock, where its
+comparator integrates longer for less noise. One LSB is 1.76 mV.
+
+The input is sampled on the top plates of a split binary capacitor DAC of
+cap_mim_m3_1 units through low-threshold transmission gates. The DAC's
+two-level drivers keep the comparator's common mode at 0.9 V through the
+conversion. The comparator has a static preamplifier on the top plates (gain
+4.7 to 6.8) and a dual-tail dynamic latch behind it. In fast mode a clocked
+input tail and a constant-current tail both discharge the latch outputs. In
+quiet mode the second tail is off, so the integration lasts about five times
+longer and the input-referred noise falls. A synchronous controller resolves
+one bit per clock cycle and is routed through the kit's stock OpenROAD flow
+on sky130_fd_sc_hd.
+
+Every figure in this datasheet comes from one sign-off run, named in section
+5, and says whether it comes from the extracted comparator layout, a
+schematic, the routed controller or the real-number model.
+
+2. Block diagram
+----------------
+
+The signal path and the controls between the blocks are shown below.
+
+::
+
+   VINP ─┐
+   VINN ─┴─► sample_switch ─► TOPP, TOPN ─► comparator ─► DOUT ─► sar_logic ─► D[9:0], READY
+                   ▲               ▲            ▲   ▲                 │  ▲
+                   │              dac          bias  │                 │  └── CLK, START, MODE, RST_N
+                   │             ▲   ▲          ▲    │                 │
+                   │             │  VREF      IBIAS  │                 │
+                   └── SAMPLE ───┴─ CTLP, CTLN ──────┴── STROBE, FAST ─┘
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Block
+     - Circuit
+     - View in the figures
+   * - sample_switch
+     - low-threshold NMOS and PMOS transmission gate, one a side
+     - schematic
+   * - dac
+     - 512 units of 2 um by 2 um a side, bits 8 to 1 split in two halves,
+       17 inverter drivers a side between VREF and VSS
+     - schematic
+   * - bias
+     - NMOS diode mirror of the 2 uA IBIAS, decoupled
+     - schematic
+   * - comparator
+     - static preamplifier, dual-tail latch, NAND SR latch; 3,520 um2
+     - extracted layout (C only)
+   * - sar_logic
+     - SystemVerilog controller, synthesised with Yosys, placed and routed
+       by the OpenROAD flow
+     - routed netlist of kit cells
+
+3. Pins
+-------
+
+The macro's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - VINP, VINN
+     - analog in
+     - 0.9 V common mode, 1.8 V peak-to-peak differential full scale
+   * - VREF
+     - analog in
+     - 0.9 V reference, high rail of the DAC drivers
+   * - IBIAS
+     - analog in
+     - 2 uA sunk into the bias mirror
+   * - CLK
+     - digital in
+     - 16 MHz in fast mode, 4 MHz in quiet mode, 50% duty cycle
+   * - START
+     - digital in
+     - sampled on the rising edge of CLK, accepted when idle or in cycle 15
+   * - MODE
+     - digital in
+     - 1 selects quiet mode, latched when START is accepted
+   * - RST_N
+     - digital in
+     - active low, asserted asynchronously and released synchronously
+   * - D[9:0]
+     - digital out
+     - offset-binary code, 0 at negative full scale
+   * - READY
+     - digital out
+     - set when D is updated, cleared when the next START is accepted
+
+4. Timing
+---------
+
+A conversion takes 16 clock cycles, counted from the rising edge of CLK that
+accepts START: four of sampling, ten decisions and two spare. The DAC switches
+on the rising edge and settles while CLK is high, and the comparator decides
+while CLK is low. The diagram below shows one conversion followed by the next
+with START held.
+
+::
+
+   cycle   15 |  0 |  1 |  2 |  3 |  4 |  5 |  6 | .. | 13 | 14 | 15 |  0
+   CLK     _/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__ .. _/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+   START   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ .. ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   SAMPLE  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________ .. ____________/‾‾‾‾‾‾‾‾‾‾
+   STROBE  ________________________/‾\__/‾\__/‾\__ .. _/‾\____________________
+   decision                         D9   D8   D7  ..  D0
+   CTL     reset ..................... | D9 | D8 | .. | D1 | reset ...........
+   D       previous code ............................... | new code ........
+   READY   ‾‾‾‾\______________________________________ .. ___/‾‾‾‾‾‾‾\_______
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cycle
+     - Activity
+   * - 0 to 3
+     - SAMPLE high, DAC bottom plates in their reset state, top plates track
+       the input
+   * - 4
+     - SAMPLE falls on the rising edge, decision D9 on the falling edge
+   * - 5 to 13
+     - the previous decision switches one DAC bit on the rising edge, and the
+       next decision follows on the falling edge
+   * - 14
+     - D and READY are updated on the rising edge
+   * - 14, 15
+     - spare, the DAC returns to reset, and a START in cycle 15 starts the
+       next conversion at cycle 16
+
+A START during a conversion is ignored. An input beyond full scale gives code
+0 or 1023, and the next conversion is unaffected.
+
+5. Electrical characteristics
+-----------------------------
+
+All figures come from one run, ``bash .ci/run`` with an empty HOME on a clean
+clone of commit 3850f9a, on 2026-12-25, whose last steps are ``signoff run
+signoff/comparator.toml`` (SIGNOFF PASS) and ``signoff run
+signoff/zansar.toml`` (SIGNOFF PASS). The commits after it change only the
+documents and the script that draws this datasheet's curves. The run took 19.0
+minutes of wall time and 133 minutes of CPU time on 8 cores.
+
+The corners are listed in the table below. The kit's high passives go with
+the slow corners and its low passives with the fast one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 125 C
+     - high
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 125 C
+     - low
+
+Every row of the specification is listed in the table below with its limit,
+its worst figure over the corners that it names, that corner, and the view
+that was simulated. A row with two bounds shows its least and greatest
+figures. Offsets and the DAC's mismatch are the sigma of 40 fixed-seed
+mismatch samples at tt. The table is written by ``make datasheet`` from the
+run's own values.
+
+.. include:: characteristics.rst
+
+The last five rows, from dac_settling to offset_loads, are the design review's
+own rows beside the specification's. The logic and flow rows are judged once,
+with no analog corner: the logic in Icarus, and the routed controller at the
+kit's slow and fast Liberty views.
+
+The noise rows are estimates from .noise at the comparator's integration
+operating point, integrated to 1/(2 t0), because ngspice has no periodic
+noise analysis. The model's figures (sndr_quiet, sndr_quiet_stretch,
+noise_quiet_stretch) come from the real-number model, with every parameter
+measured by block simulations at the same corner in the same run.
+At every corner the model samples a -0.5 dBFS sine in quiet mode at 250 kS/s,
+1,024 conversions with START held and the tone in bin 103, with kT/C,
+comparator noise and DAC unit mismatch on and fixed seeds. Its SNDR is 59.03
+dB at ss_cold, the worst corner, and 59.23 dB at tt, 59.69 dB at ss_hot and
+59.30 dB at ff_hot, so the stretch row of 59 dB is also met, by 0.03 dB. The
+code-domain signal is 0.19 to 0.32 dB above the input's -0.5 dBFS, because the
+front end's gain is above 1. The comparator noise that the model carries in
+quiet mode is 0.359 mV rms at ff_hot, which meets the 0.5 mV row but misses
+the 0.35 mV stretch row by 2.6%. A stretch row gates nothing, and this one is
+printed as missed in every run. The model's parameters at each corner are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter, from block simulations at the corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - top-plate capacitance a side (pF)
+     - 4.84
+     - 5.86
+     - 5.87
+     - 3.95
+   * - top-plate parasitic a side, besides the units (fF)
+     - 110
+     - 110
+     - 115
+     - 105
+   * - sampled kT/C, differential (mV rms)
+     - 0.041
+     - 0.043
+     - 0.033
+     - 0.053
+   * - sampling gain of the switch and plates
+     - 1.0095
+     - 1.0076
+     - 1.0058
+     - 1.0133
+   * - unit capacitor mismatch sigma (%)
+     - 0.219
+     - 0.209
+     - 0.209
+     - 0.229
+   * - comparator offset, fast and quiet, nominal devices (mV)
+     - -0.15, -0.09
+     - -0.26, -0.15
+     - -0.09, -0.09
+     - -0.26, -0.21
+   * - comparator noise, fast and quiet (mV rms)
+     - 0.386, 0.168
+     - 0.485, 0.189
+     - 0.201, 0.094
+     - 0.858, 0.359
+   * - comparator delay at 1 mV, fast and quiet (ns)
+     - 3.08, 10.87
+     - 4.07, 17.13
+     - 4.33, 14.02
+     - 3.01, 11.93
+   * - regeneration time constant, fast and quiet (ns)
+     - 0.38, 1.48
+     - 0.49, 2.41
+     - 0.55, 1.88
+     - 0.39, 1.68
+
+The eight DC inputs of the linearity rows give the codes below on transistors,
+with the extracted comparator and the routed controller, in fast mode at every
+corner and in quiet mode at tt. The noiseless model (kT/C, noise and mismatch
+off, since the transistor runs carry no mismatch draw) gives the same codes at
+tt, ss_hot and ss_cold, and 716 in place of 717 for the 347 mV input at
+ff_hot, so model_lsb is 0, 0, 0 and 1. The gain is the fitted slope against
+the ideal 1,024 codes over 1.8 V. Supply power is analog plus logic, with
+IBIAS drawn from VDD, and the reference's own charge is listed apart. At
+ff_hot the preamplifier's outputs sit above VREF, so its poly resistors return
+a little current into the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 42 9 9 13 13
+
+   * - Corner
+     - Codes for -116, 810, -579, 347, -810, 116, 579, -347 mV
+     - Fit (LSB)
+     - Gain
+     - Supply (uW)
+     - Reference (uW)
+   * - tt
+     - 443, 985, 173, 715, 38, 580, 850, 308
+     - 0.66
+     - 1.028
+     - 88.1
+     - 0.48
+   * - ss_hot
+     - 444, 983, 174, 714, 40, 579, 849, 309
+     - 0.37
+     - 1.024
+     - 81.2
+     - 0.98
+   * - ss_cold
+     - 444, 982, 175, 713, 41, 579, 848, 310
+     - 0.13
+     - 1.021
+     - 71.7
+     - 1.50
+   * - ff_hot
+     - 443, 989, 170, 717, 34, 580, 853, 307
+     - 0.73
+     - 1.037
+     - 115.2
+     - -0.31
+   * - tt, quiet mode
+     - 443, 985, 173, 715, 38, 580, 850, 308
+     - 0.66
+     - 1.028
+     - 64.4
+     - 0.03
+
+The controller's rows come from commands that no analog corner bears on. The
+cocotb bench drives the model with an ideal front end around the sar_logic
+RTL, checks every output against an independent Python reference of the SAR
+search in the middle of every half clock period, and covers DC inputs across
+the range in both modes, a START during a conversion, a START in cycle 15 and
+a held START, MODE changed between and during conversions, inputs beyond full
+scale, and RST_N during a conversion. It found no failed check. The Icarus
+reset test drives unknown and floating values on the inputs before and during
+reset and found no unknown output after reset, on the RTL and on the routed
+netlist. The routed controller has 142 logic cells on a 67 um square die, with
+a clock tree of eight clkbuf_2. Timed one corner at a time on its own RC
+extraction with a 5% derate, its worst setup slack is 0.52 ns at the slow view
+(ss_n40C_1v60) and 1.48 ns at the fast one (ff_n40C_1v95), and its worst hold
+slack 0.18 ns and 0.15 ns. The kit has no view at 1.62 V or 1.98 V, so the
+slow view is 20 mV below the lowest supply and the fast one 30 mV below the
+highest. The routed design has no DRC marker, antenna violation or unrouted
+net.
+
+6. Typical performance curves
+-----------------------------
+
+The first three curves below are drawn by ``make datasheet``
+(zansar/datasheet.py) from the output of the run of section 5. The delay
+against overdrive and the layout picture are drawn by ``make plots``, outside
+CI, from an earlier run on the same layout script.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model in quiet mode at ss_cold, the corner of the lowest
+   SNDR, -0.5 dBFS input, 1,024 samples with no window. Model.
+
+.. figure:: transistor_codes.png
+
+   Codes of the eight DC inputs on transistors at every corner, their
+   distance from the straight-line fit, and the noiseless model's codes less
+   the transistors'. Extracted comparator, routed controller, schematic DAC,
+   switch and bias.
+
+.. figure:: comparator_modes.png
+
+   Comparator input-referred noise (estimate from .noise) and delay at 1 mV
+   overdrive in both modes at every corner. Extracted layout.
+
+.. figure:: comparator_delay.png
+
+   Comparator delay against overdrive at tt in both modes. Extracted layout.
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator, 3,520 um2, both input pairs in two-by-two common
+   centroid with dummies and guard rings.
+
+7. Verification
+---------------
+
+The planted faults of the run of section 5 were each caught. A dropped source
+contact on one preamplifier finger failed LVS. A bypassed mode switch of the
+second tail failed t0_quiet. One unit missing from the P side's bit-8 half A
+failed sndr_quiet, through the model, which reads the DAC's unit counts from
+its netlist. MODE sampled on every clock edge failed logic_bench. Every
+comparator row also holds where the passives cross the transistors (ff
+devices with high passives at 1.62 V and 125 C, and ss devices with low
+passives at 1.98 V and -40 C), in the table Comparator at the crossing
+corners, outside CI. The DAC, the sampling switch and the bias cell are not
+drawn, so they are simulated from their schematics with estimated wire loads.
