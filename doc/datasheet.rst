@@ -117,19 +117,20 @@ A conversion takes 16 clock cycles, counted from the rising edge of CLK that
 accepts START: four of sampling, ten decisions and two spare. The DAC switches
 on the rising edge and settles while CLK is high, and the comparator decides
 while CLK is low. The diagram below shows one conversion followed by the next
-with START held.
+with START held. A decision is taken while CLK is low, and the DAC bit that it
+sets (b8 to b0) switches on the next rising edge.
 
 ::
 
-   cycle   15 |  0 |  1 |  2 |  3 |  4 |  5 |  6 | .. | 13 | 14 | 15 |  0
-   CLK     _/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__ .. _/‾‾\__/‾‾\__/‾‾\__/‾‾\__
-   START   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ .. ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   SAMPLE  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________ .. ____________/‾‾‾‾‾‾‾‾‾‾
-   STROBE  ________________________/‾\__/‾\__/‾\__ .. _/‾\____________________
-   decision                         D9   D8   D7  ..  D0
-   CTL     reset ..................... | D9 | D8 | .. | D1 | reset ...........
-   D       previous code ............................... | new code ........
-   READY   ‾‾‾‾\______________________________________ .. ___/‾‾‾‾‾‾‾\_______
+   cycle     15    0    1    2    3    4    5    6   ..   13   14   15    0
+   CLK      /‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_ ... /‾‾\_/‾‾\_/‾‾\_/‾‾\_
+   START    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   SAMPLE   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________ ... _______________/‾‾‾‾
+   STROBE   ____________________________/‾\__/‾\__/‾ ... \__/‾\______________
+   decides                              D9   D8   D7 ...    D0
+   CTL       rst  rst  rst  rst  rst  rst |b8  |b7   ... |b0  |rst  rst  rst
+   D        =old==================================== ... =====X new==========
+   READY    ‾‾‾‾‾\__________________________________ ... _____/‾‾‾‾‾‾‾‾‾\____
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ from the sign-off run named in section 2 unless another run is named.
      - Covered by
    * - DR1
      - With all four comparator nodes reset, the tails first pull the pair's
-       drains down by a threshold, so t0 over C_L |Vthp| / (Itail1 + Itail2)
+       drains down by a threshold, so t0 over C_L \|Vthp\| / (Itail1 + Itail2)
        comes out 1.5 to 2.6.
      - serious
      - Only the outputs are reset, each output carries a 5 um by 5 um MIM
@@ -40,13 +40,13 @@ from the sign-off run named in section 2 unless another run is named.
      - offset_fast and offset_quiet, 40 fixed-seed samples at tt: sigma 3.08 mV in fast mode and 3.07 mV in quiet mode, within the 5 mV row and the plan's 4 mV budget, now that the preamplifier's pair sets most of it
    * - DR3
      - A noise budget set at 27 C lands on the 0.5 mV row at ff_hot, where kT is
-       higher and gm/Id and |Vthp| are lower.
+       higher and gm/Id and \|Vthp\| are lower.
      - serious
-     - The latch PMOS are 1 um long, which raises |Vthp| at ff_hot, and the
+     - The latch PMOS are 1 um long, which raises \|Vthp\| at ff_hot, and the
        output loads are sized for the noise there.
      - noise_quiet at every corner: 0.359 mV rms at ff_hot and 0.168 mV at tt (estimates from .noise), within the 0.5 mV row. The model carries the same figure, so its stretch row of 0.35 mV is missed at ff_hot by 2.6%; a stretch row gates nothing
    * - DR4
-     - A 0.15 um latch PMOS reaches |Vthp| of about 0.95 V at ss_cold, and the
+     - A 0.15 um latch PMOS reaches \|Vthp\| of about 0.95 V at ss_cold, and the
        outputs stall before it conducts.
      - serious
      - Low-threshold latch PMOS, long low-threshold latch NMOS, and a
@@ -104,7 +104,7 @@ from the sign-off run named in section 2 unless another run is named.
      - switch_ron at every corner and linearity_fast at ss_cold: 0.92 kOhm at ss_cold, and a fit of 0.13 LSB there
    * - DR10
      - With diode-connected PMOS loads the preamplifier's outputs, which are
-       the dual-tail gates, sit at VDD less a PMOS |Vgs| and move by about
+       the dual-tail gates, sit at VDD less a PMOS \|Vgs\| and move by about
        0.7 V over the corners, so the 60 uA tail falls into triode at ss_cold
        and the clocked tail carries 1.7 times its current at ff_hot.
      - serious

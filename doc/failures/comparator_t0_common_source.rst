@@ -8,7 +8,7 @@ ratio_quiet from 1.31 to 1.98 on the schematic, worst at ff_hot. In reset the
 common source CS floats up to about one threshold below the higher input, and
 at the strobe the tails must first remove that charge (about 20 fF of pair
 source capacitance over 0.3 V) before the outputs move. At ff_hot, where
-|Vthp| is only 0.19 V, this charge is comparable to C_L |Vthp|. The current
+\|Vthp\| is only 0.19 V, this charge is comparable to C_L \|Vthp\|. The current
 of the second tail was also read at its switch, which includes the charge
 that CS shares with the mirror drain at the strobe.
 

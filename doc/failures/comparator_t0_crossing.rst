@@ -10,7 +10,7 @@ schematic.
 
 Every row held there but one. At ff with high passives, 1.62 V and 125 C, the
 t0 bench gave ratio_fast 0.689, below the 0.7 limit, with t0 of only 0.41 ns,
-|Vthp| of 0.19 V, C_L of 165 fF and 52.9 uA in the two tails. At so short a t0
+\|Vthp\| of 0.19 V, C_L of 165 fF and 52.9 uA in the two tails. At so short a t0
 the strobe edge and the charge-dump step on the common source take a
 noticeable part of the measured time. The same run gave ratio_quiet 0.74, and
 the other corner gave 1.26 and 1.20, so the spread of the ratio over the
