@@ -4,12 +4,11 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import capture, model, report
+from . import capture, model, report, simlog
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,7 +27,6 @@ SPAN = 16
 
 VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(xdut.sample) v(inp) v(inn)"
 MEASURES = ("power_uw", "ref_uw")
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^\w+\s*=\s*failed", re.I | re.M)
 
 
 def deck(mode, index, header, netlist):
@@ -78,14 +76,7 @@ def measures(log):
 
 def simulate(folder, text, ngspice="ngspice"):
     """Run one deck in its folder and return its log; any ngspice error raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "conversion.sp").write_text(text)
-    done = subprocess.run([ngspice, "-b", "conversion.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "conversion.log").write_text(done.stdout)
-    if done.returncode != 0 or ERRORS.search(done.stdout):
-        raise RuntimeError(f"ngspice failed in {folder}; see conversion.log")
-    return done.stdout
+    return simlog.run_deck(folder, text, "conversion", ngspice)
 
 
 def run(mode, folder, header, netlist, vdd, jobs=4, ngspice="ngspice"):

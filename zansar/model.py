@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import report, spectrum
+from . import report, simlog, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -56,7 +56,6 @@ TONE_PHASE = 0.3
 MISMATCH_SEED = 7
 NOISE_SEED = 1
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^\w+\s*=\s*failed", re.I | re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -224,14 +223,7 @@ def figures(log, names):
 
 def simulate(folder, text, ngspice="ngspice"):
     """Run one deck in its own folder and return its log; any ngspice error raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode != 0 or ERRORS.search(done.stdout):
-        raise ModelError(f"ngspice failed in {folder}; see run.log")
-    return done.stdout
+    return simlog.run_deck(folder, text, "run", ngspice, ModelError)
 
 
 def kit_cells(header, netlist, body):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?:,|$)")
+NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^\w+\s*=\s*failed",
+                            re.I | re.M)
 
 
 def run(arguments, log):
@@ -22,3 +24,16 @@ def run(arguments, log):
 def figures(text):
     """{name: value} of the 'name=value, ...' list that a bench line prints."""
     return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def run_deck(folder, text, stem, ngspice="ngspice", error=RuntimeError):
+    """Run one deck with ngspice in batch mode in its own folder and return its
+    log; any ngspice error raises `error`."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{stem}.sp").write_text(text)
+    done = subprocess.run([ngspice, "-b", f"{stem}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{stem}.log").write_text(done.stdout)
+    if done.returncode != 0 or NGSPICE_ERRORS.search(done.stdout):
+        raise error(f"ngspice failed in {folder}; see {stem}.log")
+    return done.stdout
