@@ -15,7 +15,7 @@ def write_log(root, bench, corner, name, text):
 
 def test_printed_figures_last_one_counts(tmp_path):
     (tmp_path / "run.log").write_text("vn_quiet_mv = 1.5e-01\nnoise\nvn_quiet_mv = 2.5e-01\ntd_fast_ns = 3\n")
-    assert datasheet.printed(tmp_path / "run.log") == {"vn_quiet_mv": 0.25, "td_fast_ns": 3.0}
+    assert datasheet.read(tmp_path / "run.log", ["vn_quiet_mv", "td_fast_ns"]) == {"vn_quiet_mv": 0.25, "td_fast_ns": 3.0}
 
 
 def test_converter_codes_in_order(tmp_path):

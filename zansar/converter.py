@@ -64,14 +64,7 @@ quit
 
 def measures(log):
     """The power measures printed in an ngspice log; a missing one is an error."""
-    found = {}
-    for name in MEASURES:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        try:
-            found[name] = float(match[1])
-        except (TypeError, ValueError):
-            raise capture.CaptureError(f"the log gives no value for {name}") from None
-    return found
+    return simlog.logged(log, MEASURES, capture.CaptureError)
 
 
 def simulate(folder, text, ngspice="ngspice"):

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -15,7 +14,6 @@ from . import fit, simlog, spectrum
 
 ROOT = simlog.ROOT
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 CAPTURE = "model_capture.txt"
 
 
@@ -23,30 +21,26 @@ class DatasheetError(Exception):
     pass
 
 
-def printed(path):
-    """{name: value} of the 'name = value' lines of a log; the last one counts."""
+def read(path, names):
+    """{name: value} of figures printed in a log; a missing log or figure raises."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise DatasheetError(f"no log: {error}") from None
-    return {name: float(value) for name, value in PRINTED.findall(text)}
-
-
-def need(values, names, where):
-    if missing := [name for name in names if name not in values]:
-        raise DatasheetError(f"{where}: no {', '.join(missing)}")
-    return [values[name] for name in names]
+    return simlog.logged(text, names, DatasheetError, str(path))
 
 
 def converter_codes(run, bench, corner):
     """(inputs in mV, codes, model codes or None) of one converter run."""
     log = Path(run) / "spec" / bench / corner / "command.log"
-    values = printed(log)
-    count = int(need(values, ["conversions"], log)[0])
-    inputs = need(values, [f"vin{index}_mv" for index in range(1, count + 1)], log)
-    codes = need(values, [f"code{index}" for index in range(1, count + 1)], log)
-    model = [f"model_code{index}" for index in range(1, count + 1)]
-    return inputs, codes, (need(values, model, log) if model[0] in values else None)
+    count = int(read(log, ["conversions"])["conversions"])
+    names = ([f"vin{index}_mv" for index in range(1, count + 1)]
+             + [f"{kind}{index}" for kind in ("code", "model_code") for index in range(1, count + 1)])
+    with_model = "model_code1" in Path(log).read_text()
+    values = read(log, names if with_model else names[:2 * count])
+    inputs = [values[name] for name in names[:count]]
+    codes = [values[name] for name in names[count:2 * count]]
+    return inputs, codes, ([values[name] for name in names[2 * count:]] if with_model else None)
 
 
 def worst_sndr_corner(run):
@@ -54,7 +48,7 @@ def worst_sndr_corner(run):
     found = {}
     for corner in CORNERS:
         log = Path(run) / "spec" / "model" / corner / "command.log"
-        found[corner] = need(printed(log), ["sndr_db"], log)[0]
+        found[corner] = read(log, ["sndr_db"])["sndr_db"]
     return min(found, key=found.get)
 
 
@@ -62,8 +56,8 @@ def comparator_figures(run, corner):
     """(vn_quiet_mv, vn_fast_mv, td_quiet_ns, td_fast_ns) at one corner."""
     noise = Path(run) / "spec" / "noise" / corner / "run.log"
     delay = Path(run) / "spec" / "delay" / corner / "run.log"
-    return (need(printed(noise), ["vn_quiet_mv", "vn_fast_mv"], noise)
-            + need(printed(delay), ["td_quiet_ns", "td_fast_ns"], delay))
+    return (list(read(noise, ["vn_quiet_mv", "vn_fast_mv"]).values())
+            + list(read(delay, ["td_quiet_ns", "td_fast_ns"]).values()))
 
 
 # ------------------------------------------------------------------------------

@@ -56,8 +56,6 @@ TONE_PHASE = 0.3
 MISMATCH_SEED = 7
 NOISE_SEED = 1
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 class ModelError(RuntimeError):
     """A model parameter or run could not be had."""
@@ -206,19 +204,7 @@ def ideal_code(volts):
 
 def figures(log, names):
     """{name: value} of 'name = value' lines of an ngspice log; a missing or garbled one raises."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^[ \t]*{name}[ \t]*=[ \t]*(\S+)", log, re.M)
-        if not matches:
-            raise ModelError(f"the log gives no value for {name}")
-        try:
-            value = float(re.fullmatch(NUMBER, matches[-1])[0])
-        except TypeError:
-            raise ModelError(f"the log gives {name} = {matches[-1]}, not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"the log gives {name} = {matches[-1]}")
-        found[name] = value
-    return found
+    return simlog.logged(log, names, ModelError)
 
 
 def simulate(folder, text, ngspice="ngspice"):

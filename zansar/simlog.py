@@ -2,12 +2,14 @@
 # simlog.py   signoff sim runs and the figures they print
 # ------------------------------------------------------------------------------
 
+import math
 import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?:,|$)")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^\w+\s*=\s*failed",
                             re.I | re.M)
 
@@ -24,6 +26,22 @@ def run(arguments, log):
 def figures(text):
     """{name: value} of the 'name=value, ...' list that a bench line prints."""
     return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def logged(text, names, error=ValueError, source="the log"):
+    """{name: value} of the 'name = value' lines of an ngspice or bench log, the
+    last line of each name counting; a missing, garbled or infinite value raises
+    `error`. Only the first word after '=' is read, as .meas adds more."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^[ \t]*{name}[ \t]*=[ \t]*(\S+)", text, re.M)
+        if not matches:
+            raise error(f"{source} gives no value for {name}")
+        number = NUMBER.fullmatch(matches[-1])
+        if not number or not math.isfinite(float(number[0])):
+            raise error(f"{source} gives {name} = {matches[-1]}, not a number")
+        found[name] = float(number[0])
+    return found
 
 
 def run_deck(folder, text, stem, ngspice="ngspice", error=RuntimeError):
