@@ -159,11 +159,11 @@ A START during a conversion is ignored. An input beyond full scale gives code
 -----------------------------
 
 All figures come from one run, ``bash .ci/run`` with an empty HOME on a clean
-clone of commit 2d88e4c, on 2026-12-25, whose last steps are ``signoff run
+clone of commit cee233d, on 2026-12-25, whose last steps are ``signoff run
 signoff/comparator.toml`` (SIGNOFF PASS) and ``signoff run
 signoff/zansar.toml`` (SIGNOFF PASS). The commits after it change only the
-documents. The run took 19.8 minutes of wall time and 136 minutes of CPU time
-on 8 cores. The same run of commit 3850f9a gave the same figures.
+documents. The run took 19.7 minutes of wall time and 135 minutes of CPU time
+on 8 cores. The same run of commits 3850f9a and 2d88e4c gave the same figures.
 
 The corners are listed in the table below. The kit's high passives go with
 the slow corners and its low passives with the fast one.

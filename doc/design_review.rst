@@ -81,7 +81,7 @@ from the sign-off run named in section 2 unless another run is named.
        the converter bench runs each conversion from reset in its own
        single-thread ngspice run, two at a time a corner.
      - The back-to-back deck and the split bench agree within one code
-       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes. With the model, the logic bench, the flow and the routed controller in the converter runs, the CI run on a clean clone of commit 2d88e4c took 19.8 minutes and 136 CPU minutes.
+       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes. With the model, the logic bench, the flow and the routed controller in the converter runs, the CI run on a clean clone of commit cee233d took 19.7 minutes and 135 CPU minutes.
    * - DR8
      - At 90% of full scale the end of a decision drives one input device into
        triode, and about 2 mV reaches the top plates.
@@ -180,12 +180,12 @@ run, and the others are named in the findings.
      - Figures
    * - ``signoff run signoff/comparator.toml`` and ``signoff run
        signoff/zansar.toml`` in ``.ci/run``, on a clean clone of commit
-       2d88e4c, whose circuits, layout script, benches and configuration are
+       cee233d, whose circuits, layout script, benches and configuration are
        those of the commit that carries this table
      - every row's figure at tt, ss_hot, ss_cold and ff_hot, the comparator's
        from its extraction, the converter codes, gain and power and the
        model's parameters (listed in the datasheet), the figures that the t0,
-       delay and noise benches print beside their rows, and the 19.8 minutes
+       delay and noise benches print beside their rows, and the 19.7 minutes
        of DR7
    * - the same run on clean clones of commits b6be260 and 3791da2, before
        the model, the logic bench and the flow, with the synthesised

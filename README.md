@@ -26,7 +26,7 @@ The real-number model, `rtl/zansar_model.sv`, carries the front end as its equat
 
 ## 2. Results
 
-Every row of the specification is met, and `signoff/pending` is empty. The figures, with their limits, corners and sources, are in the datasheet, section 5, and all come from one run: `bash .ci/run` with an empty HOME on a clean clone of commit 2d88e4c, on 2026-12-25, which ended in SIGNOFF PASS for both configurations and took 19.8 minutes of wall time (136 CPU minutes) on 8 cores. The commits after it change only documents. The same run of commit 3850f9a, before the converter and the model shared one ngspice runner, gave the same figures in 19.0 minutes. The worst figures are a quiet-mode comparator noise of 0.359 mV rms at ff_hot (extracted layout, estimate from .noise, against 0.5 mV), a fast-mode delay of 4.33 ns at ss_cold (against 5 ns), a fit of 0.73 LSB at ff_hot and a supply power of 88.1 uW at tt on transistors with the routed controller (against 3 LSB and 100 uW), and a model SNDR in quiet mode of 59.03 dB at ss_cold (against 57 dB). The noiseless model gives exactly the transistor codes at three corners and differs by one code at ff_hot (model_agreement, at most 1 LSB). The logic bench and the reset test found no failure and no unknown output, and the routed controller has positive setup and hold slack at both Liberty views and no routing violation. The stretch row on the model's comparator noise, 0.35 mV, is missed at ff_hot by 2.6% (0.359 mV). A stretch row gates nothing, and this one is printed as missed in every run. The stretch row on SNDR, 59 dB, is met by 0.03 dB at ss_cold. The DAC, the sampling switch and the bias cell are not drawn, so their figures come from schematics. The design review's findings and the runs that answer them are in the design review of zansar.
+Every row of the specification is met, and `signoff/pending` is empty. The figures, with their limits, corners and sources, are in the datasheet, section 5, and all come from one run: `bash .ci/run` with an empty HOME on a clean clone of commit cee233d, on 2026-12-25, which ended in SIGNOFF PASS for both configurations and took 19.7 minutes of wall time (135 CPU minutes) on 8 cores. The commits after it change only documents. The same run of commits 3850f9a and 2d88e4c, before the converter, the model and the datasheet script shared one ngspice runner and one reader of printed figures, gave the same figures in 19.0 and 19.8 minutes. The worst figures are a quiet-mode comparator noise of 0.359 mV rms at ff_hot (extracted layout, estimate from .noise, against 0.5 mV), a fast-mode delay of 4.33 ns at ss_cold (against 5 ns), a fit of 0.73 LSB at ff_hot and a supply power of 88.1 uW at tt on transistors with the routed controller (against 3 LSB and 100 uW), and a model SNDR in quiet mode of 59.03 dB at ss_cold (against 57 dB). The noiseless model gives exactly the transistor codes at three corners and differs by one code at ff_hot (model_agreement, at most 1 LSB). The logic bench and the reset test found no failure and no unknown output, and the routed controller has positive setup and hold slack at both Liberty views and no routing violation. The stretch row on the model's comparator noise, 0.35 mV, is missed at ff_hot by 2.6% (0.359 mV). A stretch row gates nothing, and this one is printed as missed in every run. The stretch row on SNDR, 59 dB, is met by 0.03 dB at ss_cold. The DAC, the sampling switch and the bias cell are not drawn, so their figures come from schematics. The design review's findings and the runs that answer them are in the design review of zansar.
 
 ## 3. Running it
 
