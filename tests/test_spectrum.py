@@ -63,6 +63,28 @@ def test_smaller_tone_reads_lower():
     assert quiet.sndr_db < loud.sndr_db - 5
 
 
+def test_third_harmonic_sets_sfdr():
+    count, cycles = 1024, 67
+    phases = 2 * np.pi * cycles * np.arange(count) / count
+    samples = 512 + 400 * np.sin(phases) + 0.4 * np.sin(3 * phases) + 0.1 * np.sin(5 * phases)
+    result = spectrum.analyse(samples, cycles)
+    assert result.sfdr_db == pytest.approx(60.0, abs=0.01)
+    assert result.spur_bin == 3 * cycles
+
+
+def test_held_levels_in_volts():
+    count, cycles = 64, 31
+    phases = 2 * np.pi * cycles * np.arange(count) / count + 0.3
+    levels = 0.85 * np.sin(phases) + 0.85e-3 * np.sin(3 * phases)
+    result = spectrum.analyse_levels(levels, cycles, 0.9)
+    assert result.sfdr_db == pytest.approx(60.0, abs=0.01)
+    assert result.signal_dbfs == pytest.approx(20 * math.log10(0.85 / 0.9), abs=0.01)
+    # the third harmonic of bin 31 folds to bin 29 of 64
+    assert result.spur_bin == 29
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.analyse_levels(levels, cycles, 0)
+
+
 def test_coherent_cycles_are_coprime_and_near():
     assert spectrum.coherent_cycles(1024, 0.1) == 103
     assert math.gcd(spectrum.coherent_cycles(1000, 0.25), 1000) == 1

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spectrum.py   FFT, SNDR and ENOB of a coherent capture
+# spectrum.py   FFT, SNDR, SFDR and ENOB of a coherent capture
 # ------------------------------------------------------------------------------
 
 import math
@@ -22,21 +22,35 @@ class SpectrumError(Exception):
 @dataclass
 class Analysis:
     sndr_db: float
+    sfdr_db: float
     enob: float
     signal_dbfs: float
     tone_bin: int
+    spur_bin: int
     power: np.ndarray
 
 
 def analyse(codes, cycles, bits=10):
-    """SNDR of a coherent sine capture, with no window.
+    """SNDR and SFDR of a coherent sine capture of codes, with no window.
 
     The tone must sit on FFT bin `cycles`, an integer number of input periods
     in the capture, coprime with its length. A tone off the grid is refused,
     not windowed, because its leakage would be counted as noise. The power
     spectrum is one-sided, in dB relative to a full-scale sine of `bits`.
     """
-    samples = _samples(codes, bits)
+    return _analyse(_samples(codes, bits), cycles, (2 ** bits / 2) ** 2 / 2)
+
+
+def analyse_levels(levels, cycles, full_scale):
+    """As analyse, for analog levels (V) such as held top-plate differences,
+    with dBFS relative to a sine of peak `full_scale` (V)."""
+    if not full_scale > 0:
+        raise SpectrumError("the full-scale peak must be positive")
+    samples = _samples(levels, None)
+    return _analyse(samples, cycles, full_scale ** 2 / 2)
+
+
+def _analyse(samples, cycles, full_scale):
     count = samples.size
     if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)):
         raise SpectrumError(f"the number of input periods must be an integer, not {cycles!r}")
@@ -63,11 +77,17 @@ def analyse(codes, cycles, bits=10):
     noise = power[1:].sum() - signal
     if noise <= 0:
         raise SpectrumError("the capture holds no noise or distortion at all")
-    full_scale = (2 ** bits / 2) ** 2 / 2
     sndr_db = 10 * math.log10(signal / noise)
+
+    # largest bin other than DC and the tone, Nyquist included
+    others = power.copy()
+    others[[0, cycles]] = 0
+    spur = int(np.argmax(others))
+    sfdr_db = 10 * math.log10(signal / others[spur])
+
     floor = np.finfo(float).tiny
-    return Analysis(sndr_db=sndr_db, enob=(sndr_db - 1.76) / 6.02,
-                    signal_dbfs=10 * math.log10(signal / full_scale), tone_bin=cycles,
+    return Analysis(sndr_db=sndr_db, sfdr_db=sfdr_db, enob=(sndr_db - 1.76) / 6.02,
+                    signal_dbfs=10 * math.log10(signal / full_scale), tone_bin=cycles, spur_bin=spur,
                     power=10 * np.log10(np.maximum(power, floor) / full_scale))
 
 
@@ -122,6 +142,6 @@ def _samples(codes, bits):
         raise SpectrumError(f"{samples.size} samples; at least {MIN_SAMPLES} are needed")
     if not np.all(np.isfinite(samples)):
         raise SpectrumError("the capture holds a sample that is not finite")
-    if samples.min() < -0.5 or samples.max() > 2 ** bits - 0.5:
+    if bits is not None and (samples.min() < -0.5 or samples.max() > 2 ** bits - 0.5):
         raise SpectrumError(f"the capture holds a sample outside the {bits}-bit range")
     return samples
