@@ -41,7 +41,7 @@ module model_tb;
     // -------------------------------------------------------------------------
 
     real    inputs [$];
-    integer taken = 0;
+    integer tracked = 0;
 
     task automatic set_input(input real volts);
         VINP = 0.9 + volts / 2.0;
@@ -72,13 +72,13 @@ module model_tb;
         set_input(inputs[0]);
     end
 
-    // The next input is applied when tracking starts, so every sample is taken
-    // four cycles after its input step. SAMPLE also rises out of reset, before
-    // the first sample, which must not move the input.
-    always @(negedge dut.SAMPLE) taken++;
-
-    always @(posedge dut.SAMPLE)
-        if (taken > 0 && taken < inputs.size()) set_input(inputs[taken]);
+    // Each input is applied when its conversion starts tracking, so every
+    // sample is taken four cycles after its input step. The controller resets
+    // with SAMPLE low, so the first rise belongs to the first conversion.
+    always @(posedge dut.SAMPLE) begin
+        if (tracked < inputs.size()) set_input(inputs[tracked]);
+        tracked++;
+    end
 
     // -------------------------------------------------------------------------
     // Conversions, START held

@@ -51,11 +51,13 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports DOUT]
 
 # Gate capacitance at 8.3 fF/um2 plus overlap, and 10 fF of route on each
 # line. The bit-8 driver pair (10 x 0.35 um PMOS, 2 x 0.15 um NMOS) sets every
-# CTL line. SAMPLE carries both switches' 15 x 0.5 um NMOS and their PMOS gate
-# inverters, STROBE the comparator's tail, dump and reset gates and its local
+# CTL line. SAMPLE reaches only the local gates that drive each bootstrapped
+# switch, about 20 fF a side, and ZERO the zeroing switch, about 2 fF a side.
+# STROBE carries the comparator's tail, dump and reset gates and its local
 # inverter, FAST one 4 x 0.15 um tail switch. D and READY see the bench's 10 fF.
 set_load 0.050 [get_ports {CTLP[*] CTLN[*]}]
-set_load 0.150 [get_ports SAMPLE]
+set_load 0.050 [get_ports SAMPLE]
+set_load 0.014 [get_ports ZERO]
 set_load 0.030 [get_ports STROBE]
 set_load 0.020 [get_ports FAST]
 set_load 0.010 [get_ports {D[*] READY}]
@@ -68,7 +70,8 @@ set_load 0.010 [get_ports {D[*] READY}]
 # high half. Within 5 ns the DAC keeps 26 ns of its 31.25 ns to settle before
 # the strobe, about one of its time constants less than the dac bench gives it
 # at ss_cold, and SAMPLE opens the switches 26 ns ahead of the first decision.
-set analog_controls [get_ports {CTLP[*] CTLN[*] SAMPLE FAST}]
+# ZERO takes the same budget, so it lets go of the plates early in cycle 0.
+set analog_controls [get_ports {CTLP[*] CTLN[*] SAMPLE ZERO FAST}]
 set_output_delay -clock clk -max [expr {$period - 5.0}] $analog_controls
 set_output_delay -clock clk -min 0.0                    $analog_controls
 

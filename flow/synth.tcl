@@ -45,8 +45,8 @@ foreach {from to} [list ${cell}__dfrtp_1 ${cell}__dfrtp_2 ${cell}__inv_1 ${cell}
 }
 select -clear
 
-# SAMPLE drives the switch gates and STROBE the comparator tails
-chtype -map ${cell}__dfstp_1 ${cell}__dfstp_2 o:SAMPLE %ci1:+\[Q\] c:* %i
+# STROBE drives the comparator tails. SAMPLE and ZERO see only a few local
+# gates in the switches, so their flops keep the smallest size.
 chtype -map ${cell}__nor2b_1 ${cell}__nor2b_2 o:STROBE %ci1:+\[Y\] c:* %i
 
 # The synchroniser output drives every reset pin

@@ -13,7 +13,7 @@ from pathlib import Path
 
 TOP = "sar_logic"
 PORTS = (
-    ["CLK", "RST_N", "START", "MODE", "DOUT", "SAMPLE", "STROBE", "FAST"]
+    ["CLK", "RST_N", "START", "MODE", "DOUT", "SAMPLE", "ZERO", "STROBE", "FAST"]
     + [f"CTLP{bit}" for bit in range(16, -1, -1)]
     + [f"CTLN{bit}" for bit in range(16, -1, -1)]
     + [f"D{bit}" for bit in range(9, -1, -1)]

@@ -9,6 +9,7 @@ module sar_logic (
     input  logic        MODE,
     input  logic        DOUT,
     output logic        SAMPLE,
+    output logic        ZERO,
     output logic        STROBE,
     output logic        FAST,
     output logic [16:0] CTLP,
@@ -47,19 +48,25 @@ module sar_logic (
         else if (cycle != 4'd15) cycle <= cycle + 4'd1;
 
     // -------------------------------------------------------------------------
-    // Sampling, strobe and mode
+    // Sampling, zeroing, strobe and mode
     // -------------------------------------------------------------------------
 
-    // Registered one cycle ahead of the cycle they belong to
+    // Registered one cycle ahead of the cycle they belong to. Whether cycle 15
+    // is followed by cycle 0 or by idle depends on START, so SAMPLE and ZERO
+    // take accept as well as the count. Reset and idle hold the plates on
+    // VREF with SAMPLE low, so no boosted switch gate floats between
+    // conversions.
     logic strobe_enable;
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
-            SAMPLE        <= 1'b1;
+            SAMPLE        <= 1'b0;
+            ZERO          <= 1'b1;
             strobe_enable <= 1'b0;
             FAST          <= 1'b1;
         end else begin
-            SAMPLE        <= cycle <= 4'd2 || cycle == 4'd15;
+            SAMPLE        <= accept || cycle <= 4'd2;
+            ZERO          <= !accept && cycle >= 4'd13;
             strobe_enable <= cycle >= 4'd3 && cycle <= 4'd12;
             if (accept) FAST <= !MODE;
         end

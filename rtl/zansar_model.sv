@@ -305,6 +305,7 @@ module zansar_model (
 );
 
     logic        SAMPLE;
+    logic        ZERO;
     logic        STROBE;
     logic        FAST;
     logic        DOUT;
@@ -316,7 +317,7 @@ module zansar_model (
     );
 
     sar_logic logic_core (
-        .CLK, .RST_N, .START, .MODE, .DOUT, .SAMPLE, .STROBE, .FAST, .CTLP, .CTLN, .D, .READY
+        .CLK, .RST_N, .START, .MODE, .DOUT, .SAMPLE, .ZERO, .STROBE, .FAST, .CTLP, .CTLN, .D, .READY
     );
 
 endmodule
