@@ -16,6 +16,7 @@ module reset_tb;
     logic        MODE;
     logic        DOUT;
     wire         SAMPLE;
+    wire         ZERO;
     wire         STROBE;
     wire         FAST;
     wire  [16:0] CTLP;
@@ -39,7 +40,7 @@ module reset_tb;
     int seed            = 20261;
 
     task automatic count_unknown(input string phase);
-        logic [47:0] outputs = {SAMPLE, STROBE, FAST, CTLP, CTLN, D, READY};
+        logic [48:0] outputs = {SAMPLE, ZERO, STROBE, FAST, CTLP, CTLN, D, READY};
         int found = 0;
         foreach (outputs[index])
             if (outputs[index] === 1'bx || outputs[index] === 1'bz) found++;
@@ -47,8 +48,8 @@ module reset_tb;
         if (found > 0) begin
             reports++;
             if (reports <= 20)
-                $display("%t %s: %0d unknown: SAMPLE %b STROBE %b FAST %b CTLP %b CTLN %b D %b READY %b",
-                         $realtime, phase, found, SAMPLE, STROBE, FAST, CTLP, CTLN, D, READY);
+                $display("%t %s: %0d unknown: SAMPLE %b ZERO %b STROBE %b FAST %b CTLP %b CTLN %b D %b READY %b",
+                         $realtime, phase, found, SAMPLE, ZERO, STROBE, FAST, CTLP, CTLN, D, READY);
             unknown_outputs += found;
         end
     endtask

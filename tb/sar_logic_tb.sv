@@ -16,6 +16,7 @@ module sar_logic_tb;
     logic        MODE  = 1'b0;
     logic        DOUT;
     wire         SAMPLE;
+    wire         ZERO;
     wire         STROBE;
     wire         FAST;
     wire  [16:0] CTLP;
@@ -161,14 +162,19 @@ module sar_logic_tb;
     logic checking = 1'b0;
 
     task automatic check_outputs(input logic strobe_expected);
-        logic sample_expected = cycle <= 3;
-        if (^{SAMPLE, STROBE, FAST, CTLP, CTLN, D, READY} === 1'bx) begin
+        logic sample_expected = cycle >= 0 && cycle <= 3;
+        logic zero_expected   = cycle == -1 || cycle >= 14;
+        if (^{SAMPLE, ZERO, STROBE, FAST, CTLP, CTLN, D, READY} === 1'bx) begin
             unknown_outputs++;
-            fail($sformatf("unknown output: SAMPLE %b STROBE %b FAST %b CTLP %b CTLN %b D %b READY %b",
-                           SAMPLE, STROBE, FAST, CTLP, CTLN, D, READY));
+            fail($sformatf("unknown output: SAMPLE %b ZERO %b STROBE %b FAST %b CTLP %b CTLN %b D %b READY %b",
+                           SAMPLE, ZERO, STROBE, FAST, CTLP, CTLN, D, READY));
         end
         if (SAMPLE !== sample_expected)
             fail($sformatf("SAMPLE %b, expected %b", SAMPLE, sample_expected));
+        if (ZERO !== zero_expected)
+            fail($sformatf("ZERO %b, expected %b", ZERO, zero_expected));
+        if (SAMPLE !== 1'b0 && ZERO !== 1'b0)
+            fail("SAMPLE and ZERO both on");
         if (STROBE !== strobe_expected)
             fail($sformatf("STROBE %b, expected %b", STROBE, strobe_expected));
         if (FAST !== fast_expected)

@@ -98,8 +98,9 @@ class Controller:
     def expected(self, clock_low):
         """{output: value} expected in the high (clock_low false) or low half of the current cycle."""
         cycle = self.cycle
-        sample = 1 if cycle is None or cycle <= 3 else 0
+        sample = 1 if cycle is not None and cycle <= 3 else 0
+        zero = 1 if cycle is None or cycle >= 14 else 0
         strobe = 1 if clock_low and cycle is not None and 4 <= cycle <= 13 else 0
         positive, negative = controls(self.pending, cycle)
-        return {"SAMPLE": sample, "STROBE": strobe, "FAST": self.fast, "CTLP": positive,
+        return {"SAMPLE": sample, "ZERO": zero, "STROBE": strobe, "FAST": self.fast, "CTLP": positive,
                 "CTLN": negative, "D": self.code, "READY": self.ready}

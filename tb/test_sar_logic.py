@@ -5,7 +5,7 @@
 import random
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from sar_reference import LSB, Controller, sar_code
 
@@ -14,7 +14,7 @@ QUIET_PERIOD = 250.0
 COMMON_MODE = 0.9
 REPORTED_FAILURES = 20
 
-OUTPUTS = ("SAMPLE", "STROBE", "FAST", "CTLP", "CTLN", "D", "READY")
+OUTPUTS = ("SAMPLE", "ZERO", "STROBE", "FAST", "CTLP", "CTLN", "D", "READY")
 
 
 def centre(code):
@@ -50,6 +50,9 @@ class Bench:
         self.checks = 0
         self.failures = 0
         self.edges = 0
+        self.accepts = 0
+        self.sample_rises = 0
+        self.zero_falls = 0
         self.ready_rises = []
         self.checking = False
 
@@ -76,6 +79,11 @@ class Bench:
             self.check(found == expected[name],
                        f"{name} is {found}, expected {expected[name]} "
                        f"(cycle {self.reference.cycle}, {'low' if clock_low else 'high'} half)")
+        self.check_exclusive(f"cycle {self.reference.cycle}, {'low' if clock_low else 'high'} half")
+
+    def check_exclusive(self, where):
+        sample, zero = level(self.outputs["SAMPLE"]), level(self.outputs["ZERO"])
+        self.check(not (sample == 1 and zero == 1), f"SAMPLE and ZERO both high ({where})")
 
     def check_code(self, differential):
         expected = sar_code(differential)
@@ -86,6 +94,9 @@ class Bench:
     def finish(self):
         self.checking = False
         self.check(self.checks > 100, "too few checks")
+        self.check(self.sample_rises == self.accepts and self.zero_falls == self.accepts,
+                   f"SAMPLE rose {self.sample_rises} and ZERO fell {self.zero_falls} times "
+                   f"for {self.accepts} accepted STARTs")
         self.dut._log.info("%d checks, %d failed, %d conversions", self.checks, self.failures,
                            self.reference.conversions)
         if self.failures:
@@ -125,6 +136,7 @@ class Bench:
             await RisingEdge(self.dut.CLK)
             self.edges += 1
             self.reference.edge(self.start, self.mode, self.reset_n, self.differential)
+            self.accepts += self.reference.accepted
             await Timer(self.half / 2, unit="ns")
             now = level(self.dut.READY)
             if now == 1 and ready == 0:
@@ -137,13 +149,36 @@ class Bench:
             if self.checking:
                 self.check_outputs(clock_low=True)
 
-    async def begin(self, period=FAST_PERIOD, mode=0):
+    # SAMPLE and ZERO are checked again whenever either moves, once the time
+    # step has settled, so an overlap between the half-cycle checks is seen.
+    async def watch_switches(self):
+        sample, zero = self.outputs["SAMPLE"], self.outputs["ZERO"]
+        while True:
+            await First(sample.value_change, zero.value_change)
+            await ReadOnly()
+            if self.checking:
+                self.check_exclusive(f"after edge {self.edges}, CLK {level(self.dut.CLK)}")
+
+    async def count_sample_rises(self):
+        while True:
+            await RisingEdge(self.outputs["SAMPLE"])
+            self.sample_rises += 1
+
+    async def count_zero_falls(self):
+        while True:
+            await FallingEdge(self.outputs["ZERO"])
+            self.zero_falls += 1
+
+    async def begin(self, period=FAST_PERIOD, mode=0, start=0):
         """Start the clock, reset and wait until the controller is idle."""
         self.set_period(period)
-        self.drive(differential=0.0, start=0, mode=mode)
+        self.drive(differential=0.0, start=start, mode=mode)
         self.dut.RST_N.value = 0
         cocotb.start_soon(self.clock())
         cocotb.start_soon(self.monitor())
+        cocotb.start_soon(self.watch_switches())
+        cocotb.start_soon(self.count_sample_rises())
+        cocotb.start_soon(self.count_zero_falls())
         await Timer(1, unit="ns")
         self.checking = True
         await self.cycles(3)
@@ -381,7 +416,7 @@ async def reset_during_conversion(dut):
         bench.drive(differential=centre(code), start=1)
         await bench.until_cycle(cycle)
         await bench.assert_reset(delay * bench.half)
-        for name, value in (("SAMPLE", 1), ("STROBE", 0), ("FAST", 1)):
+        for name, value in (("SAMPLE", 0), ("ZERO", 1), ("STROBE", 0), ("FAST", 1)):
             bench.check(level(bench.outputs[name]) == value,
                         f"{name} not reset after cycle {cycle}")
         bench.check(level(dut.READY) == 0 and level(dut.D) == 0, f"READY and D not reset after cycle {cycle}")
@@ -398,4 +433,44 @@ async def reset_during_conversion(dut):
         await bench.cycles(14)
         bench.check_code(centre(code))
         await bench.convert(centre(code) + 0.3 * LSB, mode=1)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def reset_and_idle_in_hold(dut):
+    """SAMPLE stays low and ZERO high through reset and idle, whatever the input does."""
+
+    # START held through reset and its release
+    bench = Bench(dut)
+    await bench.begin(start=1)
+    codes = [700, 12, 1001]
+    for index, code in enumerate(codes):
+        bench.drive(differential=centre(code))
+        await bench.until_cycle(14)
+        bench.check_code(centre(code))
+        if index + 1 == len(codes):
+            bench.drive(start=0)
+    await bench.idle()
+
+    # a long idle in each mode with the input moving every cycle
+    chooser = random.Random(31)
+    for period, mode, code in ((FAST_PERIOD, 0, 333), (QUIET_PERIOD, 1, 666)):
+        bench.set_period(period)
+        for _ in range(40):
+            bench.drive(differential=chooser.uniform(-0.9, 0.9), mode=chooser.randint(0, 1))
+            await FallingEdge(dut.CLK)
+        await bench.convert(centre(code), mode=mode)
+
+    # reset asserted while idle and released with START low
+    await bench.idle()
+    await bench.assert_reset(0.3 * bench.half)
+    await bench.cycles(5)
+    dut.RST_N.value = 1
+    bench.reset_n = 1
+    await bench.cycles(8)
+    bench.check(bench.reference.idle, "not idle after the release")
+    await bench.convert(centre(519), mode=1)
+
+    bench.check(bench.reference.conversions == len(codes) + 3,
+                f"{bench.reference.conversions} conversions, expected {len(codes) + 3}")
     bench.finish()

@@ -23,9 +23,10 @@ LSB = 1.8 / 1024
 # ------------------------------------------------------------------------------
 
 # The case holds a pass, failures of 2 and 72 checks, an error, a time-out and
-# a second pass; start_in_cycle_15_and_held is missing.
+# a second pass; start_in_cycle_15_and_held and reset_and_idle_in_hold are
+# missing.
 def test_failed_checks_of_a_known_file():
-    assert logic.failed_checks(CASES / "logic_results.xml") == 0 + 2 + 1 + 1 + 72 + 1 + 0
+    assert logic.failed_checks(CASES / "logic_results.xml") == 0 + 2 + 1 + 1 + 72 + 1 + 0 + 1
 
 
 def test_failed_checks_of_chosen_tests():
@@ -148,6 +149,35 @@ def test_reference_schedule():
     assert controller.cycle == 0 and controller.fast == 1 and controller.ready == 0
     controller.edge(0, 0, 0, 0.0)
     assert controller.cycle is None and controller.code == 0 and controller.fast == 1
+
+
+def test_reference_sample_and_zero():
+    controller = sar_reference.Controller()
+
+    def switches():
+        expected = [controller.expected(clock_low) for clock_low in (False, True)]
+        assert expected[0]["SAMPLE"] == expected[1]["SAMPLE"]
+        assert expected[0]["ZERO"] == expected[1]["ZERO"]
+        return expected[0]["SAMPLE"], expected[0]["ZERO"]
+
+    # reset, synchroniser and idle hold
+    assert switches() == (0, 1)
+    for _ in range(4):
+        controller.edge(0, 0, 1, 0.0)
+        assert switches() == (0, 1)
+
+    # a conversion, then the next at once from cycle 15
+    seen = []
+    controller.edge(1, 0, 1, 0.0)
+    for _ in range(16):
+        seen.append(switches())
+        controller.edge(int(controller.cycle == 15), 0, 1, 0.0)
+    assert seen == [(1, 0)] * 4 + [(0, 0)] * 10 + [(0, 1)] * 2
+    assert controller.cycle == 0 and switches() == (1, 0)
+
+    # reset in a sampling cycle
+    controller.edge(0, 0, 0, 0.0)
+    assert switches() == (0, 1)
 
 
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 HD_VERILOG = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 TESTS = ("dc_codes_fast", "dc_codes_quiet", "start_during_conversion", "start_in_cycle_15_and_held",
-         "mode_latched_at_start", "beyond_full_scale", "reset_during_conversion")
+         "mode_latched_at_start", "beyond_full_scale", "reset_during_conversion", "reset_and_idle_in_hold")
 MODEL_SOURCES = ("rtl/sar_logic.sv", "rtl/zansar_model.sv")
 ROUTED = "build/flow/sar_logic.v"
 
