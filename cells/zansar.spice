@@ -7,6 +7,7 @@
 * front end
 xswitchp VINP TOPP SAMPLE VDD VSS sample_switch
 xswitchn VINN TOPN SAMPLE VDD VSS sample_switch
+xzero TOPP TOPN ZERO VREF VDD VSS zero_switch
 xdac TOPP TOPN CTLP16 CTLP15 CTLP14 CTLP13 CTLP12 CTLP11 CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4
 + CTLP3 CTLP2 CTLP1 CTLP0 CTLN16 CTLN15 CTLN14 CTLN13 CTLN12 CTLN11 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6
 + CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 VREF VSS dac
@@ -16,16 +17,17 @@ xbias IBIAS VBN VSS bias
 xcomparator TOPP TOPN STROBE FAST VBN VREF DOUT DOUTB VDD VSS comparator
 
 * controller
-xlogic CLK RST_N START MODE DOUT SAMPLE STROBE FAST CTLP16 CTLP15 CTLP14 CTLP13 CTLP12 CTLP11 CTLP10
-+ CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN16 CTLN15 CTLN14 CTLN13 CTLN12
-+ CTLN11 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 D9 D8 D7 D6 D5 D4 D3 D2
-+ D1 D0 READY VDD VSS sar_logic
+xlogic CLK RST_N START MODE DOUT SAMPLE ZERO STROBE FAST CTLP16 CTLP15 CTLP14 CTLP13 CTLP12 CTLP11
++ CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN16 CTLN15 CTLN14 CTLN13
++ CTLN12 CTLN11 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 D9 D8 D7 D6 D5 D4
++ D3 D2 D1 D0 READY VDD VSS sar_logic
 
 * Estimated wire loads of the routes between blocks. Each block's own
 * wiring is inside its netlist, so a drawn block replaces only its own.
 ctopp  TOPP   VSS 20f
 ctopn  TOPN   VSS 20f
 csample SAMPLE VSS 10f
+czero  ZERO   VSS 10f
 cstrobe STROBE VSS 10f
 cfast  FAST   VSS 10f
 cdout  DOUT   VSS 10f
