@@ -4,10 +4,11 @@
 
 * Set by the deck that includes it: period (clock period), mode (MODE pin
 * level), vprev and vnext (the previous and this conversion's differential
-* input), and tstart (the edge that accepts START). The converter tracks vprev
-* while idle after reset. The source steps to vnext on the edge that accepts
-* START, so the sample settles from the previous input through the source, the
-* switch and the DAC in four cycles.
+* input), and tstart (the edge that accepts START). After reset the converter
+* idles in hold with its top plates on VREF, while the input pins sit at vprev.
+* The source steps to vnext on the edge that accepts START, so in the four
+* sampling cycles the pins settle from vprev and the plates from VREF, through
+* the source, the switch and the DAC.
 
 * supplies
 vdd   vdd   0 {vdd}

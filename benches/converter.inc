@@ -4,8 +4,10 @@
 
 * Set by the including deck: period (clock period) and mode (MODE pin level).
 * START is held, so conversions run back to back from the first accepted edge
-* at tstart. The input steps in cycle 14 of each conversion, while the DAC
-* returns to reset, so every sample settles from the previous input.
+* at tstart. Until then the converter idles in hold with its top plates on
+* VREF. The input steps in cycle 14 of each conversion, while the DAC returns
+* to reset and the plates are held on VREF, so every sample settles on the
+* plates from VREF and on the pins from the previous input.
 .param tstart = '4.5*period'
 .param conversion = '16*period'
 .param tstep = 'tstart+14.5*period'
