@@ -116,16 +116,17 @@ The macro's pins are listed in the table below.
 A conversion takes 16 clock cycles, counted from the rising edge of CLK that
 accepts START: four of sampling, ten decisions and two spare. The DAC switches
 on the rising edge and settles while CLK is high, and the comparator decides
-while CLK is low. The diagram below shows one conversion followed by the next
-with START held. A decision is taken while CLK is low, and the DAC bit that it
-sets (b8 to b0) switches on the next rising edge.
+while CLK is low. The diagram below shows a conversion started from idle and
+followed by the next with START held. A decision is taken while CLK is low,
+and the DAC bit that it sets (b8 to b0) switches on the next rising edge.
 
 ::
 
-   cycle     15    0    1    2    3    4    5    6   ..   13   14   15    0
+   cycle   idle    0    1    2    3    4    5    6   ..   13   14   15    0
    CLK      /‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_/‾‾\_ ... /‾‾\_/‾‾\_/‾‾\_/‾‾\_
    START    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   SAMPLE   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________ ... _______________/‾‾‾‾
+   SAMPLE   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________ ... _______________/‾‾‾‾
+   ZERO     ‾‾‾‾‾\__________________________________ ... _____/‾‾‾‾‾‾‾‾‾\____
    STROBE   ____________________________/‾\__/‾\__/‾ ... \__/‾\______________
    decides                              D9   D8   D7 ...    D0
    CTL       rst  rst  rst  rst  rst  rst |b8  |b7   ... |b0  |rst  rst  rst
@@ -139,18 +140,27 @@ sets (b8 to b0) switches on the next rising edge.
    * - Cycle
      - Activity
    * - 0 to 3
-     - SAMPLE high, DAC bottom plates in their reset state, top plates track
-       the input
+     - SAMPLE high and ZERO low, DAC bottom plates in their reset state, top
+       plates track the input
    * - 4
      - SAMPLE falls on the rising edge, decision D9 on the falling edge
    * - 5 to 13
      - the previous decision switches one DAC bit on the rising edge, and the
        next decision follows on the falling edge
    * - 14
-     - D and READY are updated on the rising edge
+     - D and READY are updated and ZERO rises on the rising edge
    * - 14, 15
-     - spare, the DAC returns to reset, and a START in cycle 15 starts the
-       next conversion at cycle 16
+     - spare, the DAC returns to reset, ZERO holds both top plates at VREF,
+       and a START in cycle 15 starts the next conversion at cycle 16
+   * - idle, reset
+     - SAMPLE low and ZERO high, DAC bottom plates in their reset state, top
+       plates at VREF
+
+SAMPLE and ZERO are internal controls of the sampling switches and the
+zeroing switch. Both come from flip-flops on the rising edge of CLK, and they
+are never high together. The converter holds in reset and while idle, so the
+input is sampled only in cycles 0 to 3, and every sample starts from top
+plates at VREF, whatever the previous input was.
 
 A START during a conversion is ignored. An input beyond full scale gives code
 0 or 1023, and the next conversion is unaffected.
