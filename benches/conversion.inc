@@ -1,17 +1,14 @@
 * ------------------------------------------------------------------------------
-* conversion.inc   one conversion of the whole converter from reset
+* conversion.inc   bench sources and loads around the whole converter
 * ------------------------------------------------------------------------------
 
-* Set by the deck that includes it: period (clock period), mode (MODE pin
-* level), vprev and vnext (the previous and this conversion's differential
-* input), and tstart (the edge that accepts START). After reset the converter
-* idles in hold with its top plates on VREF, while the input pins sit at vprev.
-* The source steps to vnext on the edge that accepts START, so in the four
-* sampling cycles the pins settle from vprev and the plates from VREF, through
-* the source, the switch and the DAC.
+* Set by the deck that includes it: period (clock period) and mode (MODE pin
+* level), and the sources that differ between runs: the supply vdd, the input
+* sources vinp and vinn, and the pin sources rst_src and start_src. After
+* reset the converter idles in hold with its top plates on VREF, while the
+* input pins sit wherever their sources hold them.
 
-* supplies
-vdd   vdd   0 {vdd}
+* reference
 vref_src vref_src 0 0.9
 rvref vref_src vref 10
 cvref vref  0 100n
@@ -22,19 +19,13 @@ rbias vdd ibias 10meg
 cbias ibias 0 1p
 
 * differential input, 1 kOhm and 2 pF per pin
-vinp inp 0 pwl(0 {0.9+vprev/2} {tstart} {0.9+vprev/2} {tstart+1n} {0.9+vnext/2})
-vinn inn 0 pwl(0 {0.9-vprev/2} {tstart} {0.9-vprev/2} {tstart+1n} {0.9-vnext/2})
 rinp inp vinp 1k
 rinn inn vinn 1k
 cinp vinp 0 2p
 cinn vinn 0 2p
 
 * digital inputs, 50 Ohm and 1 ns edges; CLK rises at odd half periods
-* RST_N rises before the first clock edge and the reset synchroniser takes
-* two edges, so tstart may be the third rising edge (2.5 periods) or later.
 vclk   clk_src   0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-vrst   rst_src   0 pwl(0 0 {period/4} 0 {period/4+1n} {vdd})
-vstart start_src 0 pwl(0 0 {tstart-period/2} 0 {tstart-period/2+1n} {vdd} {tstart+period/2} {vdd} {tstart+period/2+1n} 0)
 vmode  mode_src  0 {mode*vdd}
 rclk   clk_src   clk   50
 rrst   rst_src   rst_n 50

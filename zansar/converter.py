@@ -41,6 +41,16 @@ def deck(mode, index, header, netlist):
 .param period={period:g} mode={level} vprev={LEVELS[index - 1]} vnext={LEVELS[index]} tstart={start:g}
 .include "{ROOT}/benches/conversion.inc"
 
+* The pins hold the previous input through reset and idle, and step to this
+* one on the edge that accepts START. RST_N rises before the first clock
+* edge, and the reset synchroniser takes two edges, so tstart may be the
+* third rising edge (2.5 periods) or later.
+vdd    vdd       0 {{vdd}}
+vinp   inp       0 pwl(0 {{0.9+vprev/2}} {{tstart}} {{0.9+vprev/2}} {{tstart+1n}} {{0.9+vnext/2}})
+vinn   inn       0 pwl(0 {{0.9-vprev/2}} {{tstart}} {{0.9-vprev/2}} {{tstart+1n}} {{0.9-vnext/2}})
+vrst   rst_src   0 pwl(0 0 {{period/4}} 0 {{period/4+1n}} {{vdd}})
+vstart start_src 0 pwl(0 0 {{tstart-period/2}} 0 {{tstart-period/2+1n}} {{vdd}} {{tstart+period/2}} {{vdd}} {{tstart+period/2+1n}} 0)
+
 .options klu
 .tran {step:g} {stop:g} 0 {largest:g}
 .meas tran idd  avg i(vdd)      from={start:g} to={stop:g}
