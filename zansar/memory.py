@@ -48,8 +48,8 @@ def deck(name, header, netlist):
         return (f"pwl(0 {0.9 + sign * first / 2:g} {later:g} {0.9 + sign * first / 2:g} "
                 f"{later + 1e-9:g} {0.9 + sign * second / 2:g})")
 
-    measures = [f".meas tran vgs_{side} find par('{gate}-{source}') at={read:g}"
-                for side, (gate, source) in SIDES.items()]
+    measures = [line for side, (gate, source) in SIDES.items()
+                for line in (f"let drive_{side} = {gate} - {source}", f"meas tran vgs_{side} find drive_{side} at={read:g}")]
     saves = " ".join(node for pair in SIDES.values() for node in pair)
     return f"""* {name}: conversions of {first} V then {second} V back to back
 .include "{header}"
@@ -70,11 +70,11 @@ vstart start_src 0 {supply}
 
 .options klu
 .tran 1n {stop:g} 0 5n
-{chr(10).join(measures)}
 
 .control
 set num_threads=1
 run
+{chr(10).join(measures)}
 linearize {converter.VECTORS}
 set wr_singlescale
 set wr_vecnames
