@@ -27,15 +27,18 @@ def test_decks_hold_their_inputs_and_supply():
     steady = memory.deck("steady", "/h", "/n")
     assert "vdd    vdd       0 {vdd}" in steady
     assert "vinp   inp       0 pwl(0 0.95 " in steady and " 1.35)" in steady
-    # the first sampling cycle ends one period after the accepting edge
-    assert f"at={2.5 * PERIOD + PERIOD - 1e-9:g}" in steady
+    # the gate drive is read at the end of a first sampling cycle, of the
+    # first conversion after power-up and of the second from reset
+    assert f"at={4.5 * PERIOD + PERIOD - 1e-9:g}" in power_up
+    assert f"at={2.5 * PERIOD + 17 * PERIOD - 1e-9:g}" in steady
+    assert f".tran 1n {2.5 * PERIOD + 17 * PERIOD:g} 0 5n" in steady
 
 
 GATES = {"power_up": {"p": 1.70, "n": 1.75}, "steady": {"p": 1.75, "n": 1.75}}
 
 
 def test_figures_known_answer():
-    lines = dict(memory.figures([(0.9, 1023), (0.1, 570)], [(0.1, 569), (0.9, 1023)], GATES))
+    lines = dict(memory.figures([(0.9, 1023), (0.1, 570)], [(0.1, 569)], GATES))
     assert lines["memory_lsb"] == 1
     assert lines["code_after_full_scale"] == 570 and lines["code_from_reset"] == 569
     assert lines["startup_ratio"] == pytest.approx(1.70 / 1.75)
@@ -45,19 +48,21 @@ def test_figures_known_answer():
 def test_worst_side_in_either_order():
     swapped = {"power_up": {"p": 1.75, "n": 1.70}, "steady": {"p": 1.75, "n": 1.75}}
     for gates in (GATES, swapped):
-        lines = dict(memory.figures([(0.9, 1023), (0.1, 569)], [(0.1, 571), (0.9, 1023)], gates))
+        lines = dict(memory.figures([(0.9, 1023), (0.1, 569)], [(0.1, 571)], gates))
         assert lines["startup_ratio"] == pytest.approx(1.70 / 1.75)
         assert lines["memory_lsb"] == 2
 
 
 def test_missing_code_fails():
-    with pytest.raises(capture.CaptureError, match="not two"):
-        memory.figures([(0.9, 1023)], [(0.1, 569), (0.9, 1023)], GATES)
+    with pytest.raises(capture.CaptureError, match="not 2"):
+        memory.figures([(0.9, 1023)], [(0.1, 569)], GATES)
+    with pytest.raises(capture.CaptureError, match="not 1"):
+        memory.figures([(0.9, 1023), (0.1, 570)], [], GATES)
 
 
 def test_dead_settled_gate_fails():
     with pytest.raises(capture.CaptureError):
-        memory.figures([(0.9, 1023), (0.1, 570)], [(0.1, 569), (0.9, 1023)],
+        memory.figures([(0.9, 1023), (0.1, 570)], [(0.1, 569)],
                        {"power_up": {"p": 1.7, "n": 1.7}, "steady": {"p": 0.0, "n": 1.7}})
 
 
@@ -69,7 +74,7 @@ text = open(sys.argv[2]).read()
 first, second = (float(word) for word in re.search(r"conversions of (\\S+) V then (\\S+) V", text).groups())
 time = np.linspace(0, 2.4e-6, 2401)
 columns = []
-ready = ((time >= 1.0e-6) & (time < 1.2e-6)) | (time >= 2.0e-6)
+ready = ((time >= 1.0e-6) & (time < 1.2e-6)) | ((time >= 2.0e-6) & ("power_up" in text))
 bits = []
 for bit in range(9, -1, -1):
     level = np.where(time < 1.9e-6, (min(1023, int(first / 1.8 * 1024) + 512) >> bit) & 1,

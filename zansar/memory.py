@@ -22,9 +22,10 @@ SPAN = 16
 SIDES = {"p": ("v(xdut.xswitchp.boot_gate)", "v(vinp)"), "n": ("v(xdut.xswitchn.boot_gate)", "v(vinn)")}
 
 # power-up: VDD from 0 with every capacitor empty, then full scale and the
-# later input back to back; steady: the later input from reset, then full
-# scale, whose boosted gate is the settled one
-RUNS = {"power_up": (SUPPLY_RISE, (FULL_SCALE, LATER)), "steady": (0.0, (LATER, FULL_SCALE))}
+# later input back to back, with the gate drive read in the first sampling
+# cycle; steady: the later input from reset, then full scale, whose first
+# sampling cycle gives the settled gate drive, where the run ends
+RUNS = {"power_up": (SUPPLY_RISE, (FULL_SCALE, LATER), 0), "steady": (0.0, (LATER, FULL_SCALE), 1)}
 
 
 def accepting_edge(release, period=PERIOD):
@@ -36,12 +37,12 @@ def accepting_edge(release, period=PERIOD):
 
 def deck(name, header, netlist):
     """Deck of one run: two conversions back to back with START held."""
-    rise, (first, second) = RUNS[name]
+    rise, (first, second), gated = RUNS[name]
     release = rise + PERIOD / 4
     start = accepting_edge(release)
     later = start + SPAN * PERIOD
-    stop = start + (2 * SPAN - 1) * PERIOD
-    read = start + PERIOD - 1e-9
+    read = start + (gated * SPAN + 1) * PERIOD - 1e-9
+    stop = read + 1e-9 if gated else start + (2 * SPAN - 1) * PERIOD
     supply = f"pwl(0 0 {rise:g} {{vdd}})" if rise else "{vdd}"
 
     def pin(sign):
@@ -87,16 +88,17 @@ quit
 
 
 def figures(power_up, steady, gates):
-    """Figures of the two runs: each a list of (input, code), and the boosted
-    gate-source voltage at the end of the first sampling cycle, by run and side.
+    """Figures of the two runs: the power-up run's two (input, code) pairs, the
+    steady run's first, and the boosted gate-source voltage at the end of a
+    first sampling cycle, by run and side.
 
     The power-up run's second code is held against the steady run's first, the
     same input converted from reset. The power-up gate drive is held against
     the steady run's second conversion, whose boot capacitor has recharged
     through a whole hold."""
-    for name, pairs in (("power_up", power_up), ("steady", steady)):
-        if len(pairs) != 2:
-            raise capture.CaptureError(f"the {name} run gives {len(pairs)} codes, not two")
+    for name, pairs, count in (("power_up", power_up, 2), ("steady", steady, 1)):
+        if len(pairs) != count:
+            raise capture.CaptureError(f"the {name} run gives {len(pairs)} codes, not {count}")
     ratios = {}
     for side in SIDES:
         settled = gates["steady"][side]
