@@ -17,25 +17,28 @@ VINN   INN_SRC 0 0.9
 RINN   INN_SRC INN 1k
 CINN   INN 0 2p
 
-* SAMPLE is low at the operating point, so the AC analysis sees the held top
-* plates, while the transient starts by tracking
-VSAMP  SAMPLE_SRC 0 dc 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+* SAMPLE and ZERO are low at the operating point, so the AC analysis sees the
+* held top plates. The transient idles in hold with the plates zeroed for
+* 300 ns, which charges the boot capacitors, then tracks for 100 ns.
+VSAMP  SAMPLE_SRC 0 dc 0 pwl(0 0 300n 0 301n {vdd} 400n {vdd} 401n 0)
 RSAMP  SAMPLE_SRC SAMPLE 50
+VZERO  ZERO_SRC 0 dc 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+RZERO  ZERO_SRC ZERO 50
 
 * Control waveforms. The STEP lines make the bit-8 step of a first decision
-* with P higher at 150 ns. The MID lines complete pattern 512 at 400 ns, and
-* every line takes its pattern-511 level at 600 ns.
-VW1    W1 0 pwl(0 0 150n 0 151n {vdd} 600n {vdd} 601n 0)
+* with P higher at 450 ns. The MID lines complete pattern 512 at 700 ns, and
+* every line takes its pattern-511 level at 900 ns.
+VW1    W1 0 pwl(0 0 450n 0 451n {vdd} 900n {vdd} 901n 0)
 RW1    W1 STEP_UP 50
-VW2    W2 0 pwl(0 {vdd} 150n {vdd} 151n 0 600n 0 601n {vdd})
+VW2    W2 0 pwl(0 {vdd} 450n {vdd} 451n 0 900n 0 901n {vdd})
 RW2    W2 STEP_DOWN 50
-VW3    W3 0 pwl(0 0 600n 0 601n {vdd})
+VW3    W3 0 pwl(0 0 900n 0 901n {vdd})
 RW3    W3 LATE_UP 50
-VW4    W4 0 pwl(0 {vdd} 600n {vdd} 601n 0)
+VW4    W4 0 pwl(0 {vdd} 900n {vdd} 901n 0)
 RW4    W4 LATE_DOWN 50
-VW5    W5 0 pwl(0 0 400n 0 401n {vdd} 600n {vdd} 601n 0)
+VW5    W5 0 pwl(0 0 700n 0 701n {vdd} 900n {vdd} 901n 0)
 RW5    W5 MID_UP 50
-VW6    W6 0 pwl(0 {vdd} 400n {vdd} 401n 0 600n 0 601n {vdd})
+VW6    W6 0 pwl(0 {vdd} 700n {vdd} 701n 0 900n 0 901n {vdd})
 RW6    W6 MID_DOWN 50
 
 * Kelvin temperature as a node voltage, for kT/C
@@ -121,6 +124,7 @@ CRN0   CTLN0   0 10f
 
 XSWP   INP TOPP SAMPLE VDD 0 sample_switch
 XSWN   INN TOPN SAMPLE VDD 0 sample_switch
+XZERO  TOPP TOPN ZERO VREF VDD 0 zero_switch
 
 XDAC   TOPP TOPN
 + CTLP16 CTLP15 CTLP14 CTLP13 CTLP12 CTLP11 CTLP10 CTLP9 CTLP8
@@ -163,14 +167,14 @@ echo "ktc_mv = $&ktc_mv"
 
 * Sampling, bit-8 step and the two midscale patterns
 save v(TOPP) v(TOPN)
-tran 0.1n 800n 0 0.5n
+tran 0.1n 1100n 0 0.5n
 let vd = v(TOPP) - v(TOPN)
 let lsb = 2 * 0.9 / 1024
-meas tran vd_hold find vd at=140n
-meas tran vd_strobe find vd at=181.25n
-meas tran vd_settled find vd at=390n
-meas tran vd_512 find vd at=590n
-meas tran vd_511 find vd at=790n
+meas tran vd_hold find vd at=440n
+meas tran vd_strobe find vd at=481.25n
+meas tran vd_settled find vd at=690n
+meas tran vd_512 find vd at=890n
+meas tran vd_511 find vd at=1090n
 
 * The strobe is 31.25 ns after the clock edge, taken as the start of the
 * source edge ahead of the buffers. Register clock-to-output delay is not

@@ -4,8 +4,9 @@
 * ------------------------------------------------------------------------------
 
 * Four copies of the front end, fast and quiet mode, each at 1 mV and at 90% of
-* full scale. Each samples its input, opens the switches at 150 ns and makes
-* one decision from 200 ns. The figure is the peak change of the differential
+* full scale. Each idles in hold with the plates zeroed until 200 ns, so the
+* boot capacitors are charged, samples its input for four fast cycles, opens
+* the switches at 450 ns and makes one decision from 500 ns. The figure is the peak change of the differential
 * top-plate voltage from just before the strobe to 40 ns after it ends. The
 * step still left at the end of that window is printed beside it.
 .param vdd = 1.8
@@ -14,13 +15,14 @@
 * Front end with the DAC held in its reset state
 * ------------------------------------------------------------------------------
 
-.subckt frontend INP_SRC INN_SRC SAMPLE STROBE FAST VREF TOPP TOPN VDD
+.subckt frontend INP_SRC INN_SRC SAMPLE ZERO STROBE FAST VREF TOPP TOPN VDD
 rinp INP_SRC INP 1k
 rinn INN_SRC INN 1k
 cinp INP 0 2p
 cinn INN 0 2p
 xswitchp INP TOPP SAMPLE VDD 0 sample_switch
 xswitchn INN TOPN SAMPLE VDD 0 sample_switch
+xzero TOPP TOPN ZERO VREF VDD 0 zero_switch
 xdac TOPP TOPN
 + CTLP16 CTLP15 CTLP14 CTLP13 CTLP12 CTLP11 CTLP10 CTLP9 CTLP8
 + CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0
@@ -127,20 +129,23 @@ vn1 n1 0 0.8995
 vp9 p9 0 1.305
 vn9 n9 0 0.495
 
-* SAMPLE falls at 150 ns; STROBE opens at 200 ns for one half period
-vsample sample_src 0 pwl(0 {vdd} 150n {vdd} 151n 0)
-vstf strobe_fast_src  0 pwl(0 0 200n 0 201n {vdd} 231.25n {vdd} 232.25n 0)
-vstq strobe_quiet_src 0 pwl(0 0 200n 0 201n {vdd} 325n {vdd} 326n 0)
+* ZERO falls and SAMPLE rises at 200 ns, SAMPLE falls at 450 ns; STROBE
+* opens at 500 ns for one half period
+vzero zero_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+vsample sample_src 0 pwl(0 0 200n 0 201n {vdd} 450n {vdd} 451n 0)
+vstf strobe_fast_src  0 pwl(0 0 500n 0 501n {vdd} 531.25n {vdd} 532.25n 0)
+vstq strobe_quiet_src 0 pwl(0 0 500n 0 501n {vdd} 625n {vdd} 626n 0)
+rzero zero_src zero 50
 rsample sample_src sample 50
 rstf strobe_fast_src strobe_fast 50
 rstq strobe_quiet_src strobe_quiet 50
 rfast1 vdd fast_on 50
 rfast0 0 fast_off 50
 
-xf1 p1 n1 sample strobe_fast  fast_on  vref tpf1 tnf1 vdd frontend
-xf9 p9 n9 sample strobe_fast  fast_on  vref tpf9 tnf9 vdd frontend
-xq1 p1 n1 sample strobe_quiet fast_off vref tpq1 tnq1 vdd frontend
-xq9 p9 n9 sample strobe_quiet fast_off vref tpq9 tnq9 vdd frontend
+xf1 p1 n1 sample zero strobe_fast  fast_on  vref tpf1 tnf1 vdd frontend
+xf9 p9 n9 sample zero strobe_fast  fast_on  vref tpf9 tnf9 vdd frontend
+xq1 p1 n1 sample zero strobe_quiet fast_off vref tpq1 tnq1 vdd frontend
+xq9 p9 n9 sample zero strobe_quiet fast_off vref tpq9 tnq9 vdd frontend
 
 * differential top-plate voltages, for the measures only
 bf1 df1 0 v=v(tpf1)-v(tnf1)
@@ -148,24 +153,24 @@ bf9 df9 0 v=v(tpf9)-v(tnf9)
 bq1 dq1 0 v=v(tpq1)-v(tnq1)
 bq9 dq9 0 v=v(tpq9)-v(tnq9)
 
-.tran 0.1n 380n
+.tran 0.1n 680n
 
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
 
-.meas tran pref1 find v(df1) at=199n
-.meas tran hif1  max  v(df1) from=199n to=272n
-.meas tran lof1  min  v(df1) from=199n to=272n
-.meas tran pref9 find v(df9) at=199n
-.meas tran hif9  max  v(df9) from=199n to=272n
-.meas tran lof9  min  v(df9) from=199n to=272n
-.meas tran preq1 find v(dq1) at=199n
-.meas tran hiq1  max  v(dq1) from=199n to=366n
-.meas tran loq1  min  v(dq1) from=199n to=366n
-.meas tran preq9 find v(dq9) at=199n
-.meas tran hiq9  max  v(dq9) from=199n to=366n
-.meas tran loq9  min  v(dq9) from=199n to=366n
+.meas tran pref1 find v(df1) at=499n
+.meas tran hif1  max  v(df1) from=499n to=572n
+.meas tran lof1  min  v(df1) from=499n to=572n
+.meas tran pref9 find v(df9) at=499n
+.meas tran hif9  max  v(df9) from=499n to=572n
+.meas tran lof9  min  v(df9) from=499n to=572n
+.meas tran preq1 find v(dq1) at=499n
+.meas tran hiq1  max  v(dq1) from=499n to=666n
+.meas tran loq1  min  v(dq1) from=499n to=666n
+.meas tran preq9 find v(dq9) at=499n
+.meas tran hiq9  max  v(dq9) from=499n to=666n
+.meas tran loq9  min  v(dq9) from=499n to=666n
 
 .meas tran dv_fast_1mv_mv  param='1e3*max(hif1-pref1, pref1-lof1)'
 .meas tran dv_fast_fs_mv   param='1e3*max(hif9-pref9, pref9-lof9)'
@@ -175,10 +180,10 @@ bq9 dq9 0 v=v(tpq9)-v(tnq9)
 .meas tran dv_quiet_mv param='max(dv_quiet_1mv_mv, dv_quiet_fs_mv)'
 
 * step left 40 ns after the strobe falls
-.meas tran endf1 find v(df1) at=272n
-.meas tran endf9 find v(df9) at=272n
-.meas tran endq1 find v(dq1) at=366n
-.meas tran endq9 find v(dq9) at=366n
+.meas tran endf1 find v(df1) at=572n
+.meas tran endf9 find v(df9) at=572n
+.meas tran endq1 find v(dq1) at=666n
+.meas tran endq9 find v(dq9) at=666n
 .meas tran step_fast_mv  param='1e3*max(abs(endf1-pref1), abs(endf9-pref9))'
 .meas tran step_quiet_mv param='1e3*max(abs(endq1-preq1), abs(endq9-preq9))'
 
