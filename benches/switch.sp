@@ -123,11 +123,19 @@ run
 * On-resistance, 2 ns before SAMPLE falls in each of the first ten conversions
 * ------------------------------------------------------------------------------
 
+* A failed measure keeps its old value, so each is first set to a value that
+* fails the row.
 let ron_kohm = 0
 let vgs_min = 10
 let slot = 0
 while slot < 10
   let when = 1.248u + slot * 1u
+  let inp_at = 1e3
+  let topp_at = -1e3
+  let inn_at = 1e3
+  let topn_at = -1e3
+  let gatep_at = -1e3
+  let gaten_at = -1e3
   meas tran inp_at find v(inp) at=$&when
   meas tran topp_at find v(topp) at=$&when
   meas tran inn_at find v(inn) at=$&when
@@ -141,6 +149,7 @@ while slot < 10
   let vgs_min = min(vgs_min, min(gatep_at - inp_at, gaten_at - inn_at))
   let slot = slot + 1
 end
+let vdd_at = -1
 meas tran vdd_at find v(vdd) at=1u
 let vgs_ratio = vgs_min / vdd_at
 echo "ron_kohm = $&ron_kohm"
@@ -155,6 +164,7 @@ foreach side p n
   foreach start 11u 12u
     set gate = xswitch{$side}.boot_gate
     let after = $start + 200n
+    let edge = 0
     meas tran gate_low find v($gate) at=$start
     meas tran gate_high find v($gate) at=$&after
     let low10 = gate_low + 0.1 * (gate_high - gate_low)
@@ -262,6 +272,8 @@ echo "junction_forward_v = $&forward_v"
 * From 60 ns after SAMPLE falls, once the pins have crossed, to the end of
 * cycle 13, with +0.9 V held and -0.9 V on the pins
 let plates = v(topp) - v(topn)
+let held_start = 1e3
+let held_end = -1e3
 meas tran held_start find plates at=14.06u
 meas tran held_end find plates at=16.5u
 let droop_lsb = abs(held_end - held_start) / (1.8 / 1024)
