@@ -72,6 +72,64 @@ def test_third_harmonic_sets_sfdr():
     assert result.spur_bin == 3 * cycles
 
 
+# a tone of peak 400 codes and a spur of peak 4 codes, 40 dB apart
+def tone_and_spur(count, cycles, spur):
+    samples = 512 + 400 * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.3)
+    return samples + spur(np.arange(count))
+
+
+@pytest.mark.parametrize("count, cycles", [(1024, 67), (64, 31)])
+def test_spur_in_bin_one(count, cycles):
+    result = spectrum.analyse(tone_and_spur(count, cycles, lambda n: 4 * np.sin(2 * np.pi * n / count)), cycles)
+    assert result.spur_bin == 1
+    assert result.sfdr_db == pytest.approx(40.0, abs=0.01)
+    assert result.sndr_db == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("count, cycles", [(1024, 67), (64, 29)])
+def test_spur_at_nyquist_has_its_whole_power(count, cycles):
+    # (-1)^n of peak 4 holds 16, against 400^2 / 2 for the tone
+    result = spectrum.analyse(tone_and_spur(count, cycles, lambda n: 4.0 * (-1) ** n), cycles)
+    assert result.spur_bin == count // 2
+    assert result.sfdr_db == pytest.approx(10 * math.log10(400 ** 2 / 2 / 16), abs=0.01)
+    assert result.sndr_db == pytest.approx(result.sfdr_db, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [-1, 1, 2])
+@pytest.mark.parametrize("spur_peak, expected", [(40.0, 20.0), (4.0, 40.0)])
+def test_spur_beside_the_tone_is_no_leakage(offset, spur_peak, expected):
+    count, cycles = 1024, 67
+    result = spectrum.analyse(
+        tone_and_spur(count, cycles, lambda n: spur_peak * np.sin(2 * np.pi * (cycles + offset) * n / count)), cycles)
+    assert result.spur_bin == cycles + offset
+    assert result.sfdr_db == pytest.approx(expected, abs=0.01)
+    assert result.sndr_db == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("spur_bin", [28, 30])
+def test_spur_beside_the_tone_of_a_short_capture(spur_bin):
+    count, cycles = 64, 29
+    result = spectrum.analyse(
+        tone_and_spur(count, cycles, lambda n: 40.0 * np.sin(2 * np.pi * spur_bin * n / count)), cycles)
+    assert (result.spur_bin, round(result.sfdr_db, 2)) == (spur_bin, 20.0)
+
+
+def test_spur_beside_a_tone_next_to_nyquist_is_refused():
+    # bin 32 is Nyquist, so bins 29 and 30 alone judge the leakage
+    count, cycles = 64, 31
+    samples = tone_and_spur(count, cycles, lambda n: 40.0 * np.sin(2 * np.pi * 30 * n / count))
+    with pytest.raises(spectrum.SpectrumError, match="off the FFT grid"):
+        spectrum.analyse(samples, cycles)
+
+
+@pytest.mark.parametrize("count, cycles, offset", [(1024, 67, 0.05), (1024, 67, -0.05), (64, 31, 0.05),
+                                                   (64, 31, -0.3), (64, 1, 0.05)])
+def test_tone_slightly_off_the_grid_is_refused(count, cycles, offset):
+    samples = 512 + 400 * np.sin(2 * np.pi * (cycles + offset) * np.arange(count) / count + 0.3)
+    with pytest.raises(spectrum.SpectrumError, match="off the FFT grid"):
+        spectrum.analyse(samples, cycles)
+
+
 def test_held_levels_in_volts():
     count, cycles = 64, 31
     phases = 2 * np.pi * cycles * np.arange(count) / count + 0.3

@@ -9,10 +9,12 @@ from pathlib import Path
 import numpy as np
 
 # Smallest capture, and the largest share of the tone's power that the two
-# bins beside it may hold. A coherent tone leaves only noise there, about
-# 60 dB down; a tone half a bin off the grid leaves 40% or more.
+# bins on the quieter side of the tone may hold. A coherent tone leaves only
+# noise there, about 60 dB down. A tone off the grid leaks into both sides, a
+# tenth of a bin off about 1% a side, while a spur sits on one side only.
 MIN_SAMPLES = 64
 LEAKAGE_LIMIT = 1e-3
+LEAKAGE_BINS = 2
 
 
 class SpectrumError(Exception):
@@ -70,7 +72,7 @@ def _analyse(samples, cycles, full_scale):
     if peak != cycles:
         raise SpectrumError(f"the largest tone is in bin {peak}, not in bin {cycles}")
     signal = power[cycles]
-    leakage = (power[cycles - 1] * (cycles > 1) + power[cycles + 1]) / signal
+    leakage = _leakage(power, cycles, count) / signal
     if leakage > LEAKAGE_LIMIT:
         raise SpectrumError(f"the tone leaks {leakage:.2g} of its power into the next bins; it is off the FFT grid")
 
@@ -89,6 +91,22 @@ def _analyse(samples, cycles, full_scale):
     return Analysis(sndr_db=sndr_db, sfdr_db=sfdr_db, enob=(sndr_db - 1.76) / 6.02,
                     signal_dbfs=10 * math.log10(signal / full_scale), tone_bin=cycles, spur_bin=spur,
                     power=10 * np.log10(np.maximum(power, floor) / full_scale))
+
+
+def _leakage(power, cycles, count):
+    """Power in the bins on the quieter side of the tone.
+
+    DC and Nyquist are left out, as the mean is removed and a tone's image
+    can cancel it at Nyquist, so a tone next to either is judged on its
+    other side alone.
+    """
+    sides = []
+    for direction in (-1, 1):
+        bins = [cycles + direction * step for step in range(1, LEAKAGE_BINS + 1)]
+        bins = [index for index in bins if 0 < index < power.size and 2 * index != count]
+        if bins:
+            sides.append(power[bins].sum())
+    return min(sides)
 
 
 def coherent_cycles(count, fraction):
