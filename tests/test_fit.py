@@ -25,17 +25,17 @@ def test_negative_slope_keeps_its_sign():
     assert intercept == pytest.approx(512)
 
 
-def test_known_distance_and_factor_of_two():
+def test_known_residuals_and_factor_of_two():
     codes = [10 * x + 512 + r for x, r in zip(INPUTS, PATTERN)]
-    assert fit.worst_distance(INPUTS, codes) == pytest.approx(2)
+    assert fit.straight_line(INPUTS, codes)[2] == pytest.approx(PATTERN)
     doubled = [10 * x + 512 + 2 * r for x, r in zip(INPUTS, PATTERN)]
-    assert fit.worst_distance(INPUTS, doubled) == pytest.approx(4)
+    assert fit.straight_line(INPUTS, doubled)[2] == pytest.approx(2 * PATTERN)
 
 
-@pytest.mark.parametrize("pattern", [PATTERN, PATTERN[::-1], -PATTERN, -PATTERN[::-1]])
-def test_worst_found_in_either_order_and_sign(pattern):
+@pytest.mark.parametrize("pattern", [PATTERN[::-1], -PATTERN])
+def test_residuals_keep_their_order_and_sign(pattern):
     codes = [10 * x + 512 + r for x, r in zip(INPUTS, pattern)]
-    assert fit.worst_distance(INPUTS, codes) == pytest.approx(2)
+    assert fit.straight_line(INPUTS, codes)[2] == pytest.approx(pattern)
 
 
 @pytest.mark.parametrize("inputs, codes", [
@@ -47,4 +47,4 @@ def test_worst_found_in_either_order_and_sign(pattern):
 ])
 def test_bad_inputs_fail(inputs, codes):
     with pytest.raises(ValueError):
-        fit.worst_distance(inputs, codes)
+        fit.straight_line(inputs, codes)

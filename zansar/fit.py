@@ -19,8 +19,3 @@ def straight_line(inputs, codes):
         raise ValueError("the inputs must not all be equal")
     slope, intercept = np.polyfit(x, y, 1)
     return slope, intercept, y - (slope * x + intercept)
-
-
-def worst_distance(inputs, codes):
-    """Largest distance of a code from the fitted line, in codes (LSB)."""
-    return float(np.max(np.abs(straight_line(inputs, codes)[2])))
