@@ -73,12 +73,17 @@ module model_tb;
     end
 
     // The next input is applied when tracking starts, so every sample is taken
-    // four cycles after its input step. SAMPLE also rises out of reset, before
-    // the first sample, which must not move the input.
-    always @(negedge dut.SAMPLE) taken++;
+    // four cycles after its input step. Only edges between 0 and 1 count,
+    // because SAMPLE leaves X for either level in reset, as the controller
+    // idles tracking or holding.
+    logic sample_level = 1'bx;
 
-    always @(posedge dut.SAMPLE)
-        if (taken > 0 && taken < inputs.size()) set_input(inputs[taken]);
+    always @(dut.SAMPLE) begin
+        if (sample_level === 1'b1 && dut.SAMPLE === 1'b0) taken++;
+        if (sample_level === 1'b0 && dut.SAMPLE === 1'b1 && taken > 0 && taken < inputs.size())
+            set_input(inputs[taken]);
+        sample_level = dut.SAMPLE;
+    end
 
     // -------------------------------------------------------------------------
     // Conversions, START held

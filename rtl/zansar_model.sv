@@ -49,6 +49,10 @@ module zansar_frontend (
     // | tau_fast_ns, tau_quiet_ns | 0        | regeneration time constant                         |
     // | window_ns                 | measured | STROBE high time, see the comparator below         |
     // | seed                      | 1        | seed of the kT/C, noise and late-decision draws    |
+    // | decisions                 | none     | file of codes, one a conversion, whose bits are    |
+    // |                           |          | put on DOUT in place of the comparator's decisions |
+    // | residues                  | none     | file that gets top_difference() (V) at the tenth   |
+    // |                           |          | STROBE of every conversion, one a line             |
 
     real vref         = 0.9;
     real gain         = 1.0;
@@ -128,6 +132,37 @@ module zansar_frontend (
         end
     endtask
 
+    // -------------------------------------------------------------------------
+    // Replayed decisions and residues
+    // -------------------------------------------------------------------------
+
+    string  decisions_name = "";
+    string  residues_name  = "";
+    integer residues_file  = 0;
+    integer replayed [$];
+
+    task automatic read_decisions();
+        integer file, status, code;
+        file = $fopen(decisions_name, "r");
+        if (file == 0) begin
+            $display("ERROR: cannot open %s", decisions_name);
+            $finish(1);
+        end
+        while (!$feof(file)) begin
+            status = $fscanf(file, "%d\n", code);
+            if (status == 1 && code >= 0 && code < 1024) replayed.push_back(code);
+            else if (!$feof(file)) begin
+                $display("ERROR: %s holds a line that is not a code", decisions_name);
+                $finish(1);
+            end
+        end
+        $fclose(file);
+        if (replayed.size() == 0) begin
+            $display("ERROR: %s holds no code", decisions_name);
+            $finish(1);
+        end
+    endtask
+
     initial begin : setup
         real termination;
 
@@ -167,6 +202,15 @@ module zansar_frontend (
             units_n[line] = integer_plusarg($sformatf("units_n%0d", line), nominal_units(line));
         end
 
+        if ($value$plusargs("decisions=%s", decisions_name)) read_decisions();
+        if ($value$plusargs("residues=%s", residues_name)) begin
+            residues_file = $fopen(residues_name, "w");
+            if (residues_file == 0) begin
+                $display("ERROR: cannot open %s", residues_name);
+                $finish(1);
+            end
+        end
+
         // one fixed draw per unit, side P then side N, line 16 first
         mismatch_state = mismatch_seed;
         noise_state    = seed;
@@ -193,6 +237,8 @@ module zansar_frontend (
     real         held;
     logic [16:0] sampled_p;
     logic [16:0] sampled_n;
+    integer      decision   = 0;
+    integer      conversion = 0;
 
     // The held input is the differential top-plate voltage as the late
     // decisions see it, near the common mode. Its bow holds the switches'
@@ -222,6 +268,7 @@ module zansar_frontend (
         held      = 1e-3 * offset_mv + gain * input_v + bow(input_v) + ktc_v;
         sampled_p = CTLP;
         sampled_n = CTLN;
+        decision  = 0;
     end
 
     // -------------------------------------------------------------------------
@@ -285,6 +332,26 @@ module zansar_frontend (
         // a late decision comes out at random
         if (decision_ns(overdrive, FAST) > window - 1.0) DOUT <= $random(noise_state) & 1;
         else                                             DOUT <= overdrive > 0.0;
+
+        // Conversions are counted by their tenth decision, not by SAMPLE,
+        // because a controller may leave reset with SAMPLE low or high.
+        if (decision == 9 && residues_file != 0) $fdisplay(residues_file, "%.9e", input_v);
+        if (decisions_name != "") begin
+            if (decision > 9) begin
+                $display("ERROR: a STROBE came after the tenth decision of a sample");
+                $finish(1);
+            end
+            if (conversion >= replayed.size()) begin
+                $display("ERROR: %s holds %0d codes, too few for this run", decisions_name, replayed.size());
+                $finish(1);
+            end
+            DOUT <= (replayed[conversion] >> (9 - decision)) & 1;
+        end
+        if (decision == 9) begin
+            conversion++;
+            if (residues_file != 0) $fflush(residues_file);
+        end
+        if (decision < 10) decision++;
     end
 
     always @(negedge STROBE)

@@ -332,6 +332,38 @@ def test_codes_file_must_match_the_inputs(tmp_path):
     assert model.read_codes(path, 2) == [512, 1023]
 
 
+# ideal model: the plates hold the input less the DAC move of bits 9 to 1
+@pytest.mark.parametrize("inputs, codes", [([0.1, -0.5, 0.8], [600, 100, 1000]),
+                                           ([0.8, 0.1, -0.5], [1000, 600, 100])])
+def test_replay_gives_the_residue_of_each_pattern(tmp_path, inputs, codes):
+    residues = model.replay(tmp_path, inputs, codes)
+    expected = [volts - (2 * (code // 2) - 511) * model.LSB for volts, code in zip(inputs, codes)]
+    assert residues == pytest.approx(expected, abs=1e-9)
+
+
+def test_replay_of_the_own_codes_leaves_less_than_two_lsb(tmp_path):
+    codes = model.convert(tmp_path / "codes", DC_INPUTS[1:6])
+    residues = model.replay(tmp_path / "replay", DC_INPUTS[1:6], codes)
+    assert max(map(abs, residues)) < 2 * model.LSB
+
+
+def test_replay_needs_a_code_for_every_input(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.replay(tmp_path, [0.1, 0.2], [600])
+
+
+def test_residues_file_must_match_the_conversions(tmp_path):
+    path = tmp_path / "residues.txt"
+    with pytest.raises(model.ModelError):
+        model.read_residues(path, 2)
+    for text in ("1e-3\n", "1e-3\nx\n", "1e-3\nnan\n"):
+        path.write_text(text)
+        with pytest.raises(model.ModelError):
+            model.read_residues(path, 2)
+    path.write_text("1e-3\n-2.5e-4\n")
+    assert model.read_residues(path, 2) == [1e-3, -2.5e-4]
+
+
 def test_model_bench_capture_gives_a_spectrum(tmp_path):
     inputs, cycles = model.sine(count=256)
     codes = model.convert(tmp_path, inputs, mode="quiet")
@@ -339,11 +371,25 @@ def test_model_bench_capture_gives_a_spectrum(tmp_path):
     assert result.sndr_db == pytest.approx(61.5, abs=1.0)
 
 
+def test_model_bench_averages_every_seed_pair(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "measure", lambda *args, **options: parameters())
+    lines = dict(model.bench(tmp_path, "/h", "/n", 27.0, jobs=2))
+    each = [lines[f"sndr{index + 1}_db"] for index in range(len(model.SEED_PAIRS))]
+    assert lines["seed_pairs"] == 8 and len(set(each)) == 8
+    assert lines["sndr_db"] == pytest.approx(sum(each) / 8)
+    assert (lines["sndr_min_db"], lines["sndr_max_db"]) == (min(each), max(each))
+    assert lines["sndr_spread_db"] == pytest.approx(max(each) - min(each))
+    # the first pair is the one whose capture is kept
+    codes, cycles = spectrum.read_capture(tmp_path / "model_capture.txt")
+    assert spectrum.analyse(codes, cycles).sndr_db == pytest.approx(each[0])
+    assert "+mismatch_seed=31" in (tmp_path / "model" / "seeds8" / "plusargs.txt").read_text()
+
+
 # ------------------------------------------------------------------------------
 # Agreement with the transistor runs
 # ------------------------------------------------------------------------------
 
-def stand_in_model(monkeypatch, codes):
+def stand_in_model(monkeypatch, codes, residues=None):
     seen = {}
 
     def measure(folder, header, netlist, **options):
@@ -354,16 +400,23 @@ def stand_in_model(monkeypatch, codes):
         seen["convert"] = (list(inputs), list(plusargs), mode)
         return list(codes)
 
+    def replay(folder, inputs, replayed, plusargs=(), mode="fast"):
+        seen["replay"] = (list(inputs), list(replayed), list(plusargs), mode)
+        return list(TRANSISTOR_RESIDUES if residues is None else residues)
+
     monkeypatch.setattr(model, "measure", measure)
     monkeypatch.setattr(model, "convert", convert)
+    monkeypatch.setattr(model, "replay", replay)
     return seen
 
 
 TRANSISTOR_CODES = [443, 985, 173, 715, 38, 580, 850, 308]
+TRANSISTOR_RESIDUES = [0.4e-3, -0.6e-3, 0.1e-3, 0.9e-3, -0.2e-3, 0.0, 0.3e-3, -0.8e-3]
 
 
 def transistor_lines():
-    return [("conversions", 8)] + [(f"code{index + 1}", code) for index, code in enumerate(TRANSISTOR_CODES)]
+    return ([("conversions", 8)] + [(f"code{index + 1}", code) for index, code in enumerate(TRANSISTOR_CODES)]
+            + [(f"residue{index + 1}_mv", 1e3 * volts) for index, volts in enumerate(TRANSISTOR_RESIDUES)])
 
 
 @pytest.mark.parametrize("model_codes, worst", [
@@ -387,8 +440,33 @@ def test_model_lsb_is_the_largest_difference(monkeypatch, tmp_path, model_codes,
 def test_agreement_without_transistor_codes_fails(monkeypatch, tmp_path):
     from zansar import converter
     stand_in_model(monkeypatch, TRANSISTOR_CODES)
+    lines = [line for line in transistor_lines() if line[0] != "code8"]
     with pytest.raises(ValueError):
+        converter.model_agreement(tmp_path, "/h", "/n", lines)
+
+
+def test_agreement_without_transistor_residues_fails(monkeypatch, tmp_path):
+    from zansar import converter
+    stand_in_model(monkeypatch, TRANSISTOR_CODES)
+    with pytest.raises(ValueError, match="residue8_mv"):
         converter.model_agreement(tmp_path, "/h", "/n", transistor_lines()[:-1])
+
+
+# one LSB is 1.7578 mV, so 0.4395 mV is 0.25 LSB
+@pytest.mark.parametrize("position, shift, worst", [(3, 0.4395e-3, 0.25), (3, -0.879e-3, 0.5),
+                                                    (0, 0.1e-3, 0.0569), (7, -0.2e-3, 0.1138)])
+def test_residue_lsb_is_the_largest_difference(monkeypatch, tmp_path, position, shift, worst):
+    from zansar import converter
+    modelled = list(TRANSISTOR_RESIDUES)
+    modelled[position] += shift
+    modelled[(position + 4) % 8] += shift / 4
+    seen = stand_in_model(monkeypatch, TRANSISTOR_CODES, modelled)
+    lines = dict(converter.model_agreement(tmp_path, "/h", "/n", transistor_lines()))
+    assert lines["residue_lsb"] == pytest.approx(worst, abs=1e-3)
+    assert lines[f"model_residue{position + 1}_mv"] == pytest.approx(1e3 * modelled[position])
+    inputs, replayed, plusargs, mode = seen["replay"]
+    assert inputs == converter.LEVELS and replayed == TRANSISTOR_CODES and mode == "fast"
+    assert not [arg for arg in plusargs if arg.startswith(("+vn_", "+ktc", "+unit_sigma"))]
 
 
 def test_fast_converter_run_adds_the_model(monkeypatch, capsys, tmp_path):

@@ -53,8 +53,9 @@ SAMPLES = 1024
 TONE_FRACTION = 0.1
 TONE_DBFS = -0.5
 TONE_PHASE = 0.3
-MISMATCH_SEED = 7
-NOISE_SEED = 1
+
+# (mismatch seed, noise seed) of the model bench's runs, whose SNDR is averaged
+SEED_PAIRS = ((7, 1), (11, 2), (13, 3), (17, 4), (19, 5), (23, 6), (29, 8), (31, 9))
 
 
 class ModelError(RuntimeError):
@@ -445,7 +446,7 @@ class Parameters:
         kelvin = self.temp_c + 273.15
         return 1e3 * math.sqrt(BOLTZMANN * kelvin * (1 / self.ctop_ff("p") + 1 / self.ctop_ff("n")) / 1e-15)
 
-    def plusargs(self, noise):
+    def plusargs(self, noise, mismatch_seed=SEED_PAIRS[0][0]):
         """Plusargs of the model. Without noise there is no kT/C, comparator noise or unit mismatch."""
         args = {"vref": VREF, "gain": self.gain, "offset_mv": self.offset_mv, "unit_ff": self.unit_ff,
                 "parasitic_ff": self.parasitic_ff, "shape_points": len(self.shape)}
@@ -461,7 +462,7 @@ class Parameters:
             if noise or not name.startswith("vn_"):
                 args[name] = value
         if noise:
-            args.update(ktc=1, temp_c=self.temp_c, unit_sigma=self.unit_sigma, mismatch_seed=MISMATCH_SEED)
+            args.update(ktc=1, temp_c=self.temp_c, unit_sigma=self.unit_sigma, mismatch_seed=mismatch_seed)
         return [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}"
                 for name, value in args.items()]
 
@@ -561,25 +562,75 @@ def read_codes(path, count):
     return codes
 
 
-def convert(folder, inputs, plusargs=(), mode="fast", iverilog="iverilog", vvp="vvp"):
-    """Codes of the model for a list of differential inputs (V), back to back with START held."""
+def compile_model(folder, iverilog="iverilog"):
+    """Compile the model bench in a folder and return the compiled file."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "inputs.txt").write_text("".join(f"{volts:.12g}\n" for volts in inputs))
-    (folder / "codes.txt").unlink(missing_ok=True)
     compiled = subprocess.run([iverilog, "-g2012", "-o", "model.vvp", *map(str, SOURCES)], cwd=folder,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "compile.log").write_text(compiled.stdout)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog failed in {folder}; see compile.log")
+    return folder / "model.vvp"
+
+
+def run_model(folder, executable, inputs, plusargs=(), mode="fast", decisions=None, vvp="vvp"):
+    """Codes of one run of the compiled model bench, back to back with START held.
+
+    With decisions (a code a conversion), the model's comparator is replaced
+    by the bits of those codes, and the run also returns the model's
+    top-plate difference (V) at the last decision of every conversion.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "inputs.txt").write_text("".join(f"{volts:.12g}\n" for volts in inputs))
+    for name in ("codes.txt", "residues.txt"):
+        (folder / name).unlink(missing_ok=True)
     options = ["+inputs=inputs.txt", "+codes=codes.txt", f"+period_ns={PERIODS[mode] * 1e9:g}",
                f"+quiet={int(mode == 'quiet')}", *plusargs]
+    if decisions is not None:
+        if len(decisions) != len(inputs):
+            raise ModelError(f"{len(decisions)} codes to replay for {len(inputs)} inputs")
+        (folder / "decisions.txt").write_text("".join(f"{int(code)}\n" for code in decisions))
+        options += ["+decisions=decisions.txt", "+residues=residues.txt"]
     (folder / "plusargs.txt").write_text("\n".join(options) + "\n")
-    done = subprocess.run([vvp, "-n", "model.vvp", *options], cwd=folder, stdin=subprocess.DEVNULL,
+    done = subprocess.run([vvp, "-n", str(executable), *options], cwd=folder, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "model.log").write_text(done.stdout)
     if done.returncode != 0 or f"DONE {len(inputs)} conversions" not in done.stdout:
         raise ModelError(f"the model run failed in {folder}; see model.log")
-    return read_codes(folder / "codes.txt", len(inputs))
+    codes = read_codes(folder / "codes.txt", len(inputs))
+    if decisions is None:
+        return codes
+    if codes != [int(code) for code in decisions]:
+        raise ModelError(f"{folder}: the model gave {codes}, not the replayed codes {list(decisions)}")
+    return codes, read_residues(folder / "residues.txt", len(inputs))
+
+
+def read_residues(path, count):
+    """Top-plate differences (V) written by the model, one a line; a missing, short or garbled file raises."""
+    try:
+        words = Path(path).read_text().split()
+    except OSError as error:
+        raise ModelError(f"no residues from the model: {error}") from None
+    if len(words) != count:
+        raise ModelError(f"{path}: {len(words)} residues for {count} conversions")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise ModelError(f"{path}: holds a residue that is not a number") from None
+    if not all(map(math.isfinite, values)):
+        raise ModelError(f"{path}: holds a residue that is not finite")
+    return values
+
+
+def convert(folder, inputs, plusargs=(), mode="fast"):
+    """Codes of the model for a list of differential inputs (V)."""
+    return run_model(folder, compile_model(folder), inputs, plusargs, mode)
+
+
+def replay(folder, inputs, codes, plusargs=(), mode="fast"):
+    """The model's top-plate difference (V) before the last decision of each
+    input, on the DAC pattern that the first nine bits of its code give."""
+    return run_model(folder, compile_model(folder), inputs, plusargs, mode, decisions=codes)[1]
 
 
 def sine(count=SAMPLES, fraction=TONE_FRACTION, dbfs=TONE_DBFS):
@@ -594,18 +645,38 @@ def sine(count=SAMPLES, fraction=TONE_FRACTION, dbfs=TONE_DBFS):
 # Model bench
 # ------------------------------------------------------------------------------
 
-def bench(folder, header, netlist, temp_c, seed=NOISE_SEED, jobs=2):
-    """Quiet-mode SNDR of the model with noise, kT/C and mismatch on, and its parameters."""
+def bench(folder, header, netlist, temp_c, jobs=2):
+    """Quiet-mode SNDR of the model with noise, kT/C and mismatch on, over
+    every seed pair, and the parameters from one set of block runs."""
     parameters = measure(folder / "blocks", header, netlist, temp_c, jobs=jobs)
     inputs, cycles = sine()
-    codes = convert(folder / "model", inputs, parameters.plusargs(noise=True) + [f"+seed={seed}"], "quiet")
-    spectrum.write_capture(folder / "model_capture.txt", codes, cycles)
-    try:
-        result = spectrum.analyse(codes, cycles, bits=10)
-    except spectrum.SpectrumError as error:
-        raise ModelError(f"the model's capture gives no spectrum: {error}") from None
-    return [("sndr_db", result.sndr_db), ("enob", result.enob), ("signal_dbfs", result.signal_dbfs),
-            ("tone_bin", cycles), ("samples", len(codes))] + parameters.figures
+    executable = compile_model(folder / "model")
+
+    def one(index):
+        mismatch_seed, noise_seed = SEED_PAIRS[index]
+        place = folder / "model" / f"seeds{index + 1}"
+        plusargs = parameters.plusargs(noise=True, mismatch_seed=mismatch_seed) + [f"+seed={noise_seed}"]
+        codes = run_model(place, executable, inputs, plusargs, "quiet")
+        spectrum.write_capture(place / "capture.txt", codes, cycles)
+        try:
+            return codes, spectrum.analyse(codes, cycles, bits=10)
+        except spectrum.SpectrumError as error:
+            raise ModelError(f"the model's capture in {place} gives no spectrum: {error}") from None
+
+    with ThreadPoolExecutor(jobs) as pool:
+        runs = list(pool.map(one, range(len(SEED_PAIRS))))
+    spectrum.write_capture(folder / "model_capture.txt", runs[0][0], cycles)
+
+    results = [result for _, result in runs]
+    sndr = [result.sndr_db for result in results]
+    mean = float(np.mean(sndr))
+    return ([("sndr_db", mean), ("sndr_min_db", min(sndr)), ("sndr_max_db", max(sndr)),
+             ("sndr_spread_db", max(sndr) - min(sndr)), ("enob", (mean - 1.76) / 6.02),
+             ("sfdr_db", float(np.mean([result.sfdr_db for result in results]))),
+             ("signal_dbfs", float(np.mean([result.signal_dbfs for result in results]))),
+             ("seed_pairs", len(results))]
+            + [(f"sndr{index + 1}_db", value) for index, value in enumerate(sndr)]
+            + [("tone_bin", cycles), ("samples", len(inputs))] + parameters.figures)
 
 
 def main(argv=None):
