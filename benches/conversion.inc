@@ -57,3 +57,4 @@ cready ready 0 10f
 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready)
 .save v(xdut.sample) v(inp) v(inn) i(vdd) i(vref_src)
+.save v(xdut.strobe) v(xdut.topp) v(xdut.topn)

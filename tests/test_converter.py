@@ -12,8 +12,9 @@ from zansar import converter
 VDD = 1.8
 
 # Stand-in for ngspice: writes one conversion of the deck's input with an
-# ideal code, and the power measures. A deck holding 'vnext=0.81' gets a code
-# STEP too high, to give the fit a known miss.
+# ideal code, ten strobes with the top plates 0.5 mV apart before the last and
+# 20 mV apart after it, and the power measures. A deck holding 'vnext=0.81'
+# gets a code STEP too high, to give the fit a known miss.
 STAND_IN = """#!{python}
 import re, sys
 import numpy as np
@@ -24,7 +25,12 @@ time = np.linspace(0, 1.3e-6, 1301)
 columns = [np.where(time >= 1.15e-6, 1.8, 0.0), np.where(time < 0.53e-6, 1.8, 0.0),
            np.full(time.size, 0.9 + vnext / 2), np.full(time.size, 0.9 - vnext / 2)]
 bits = [1.8 * ((code >> bit) & 1) * (time >= 1.15e-6) for bit in range(9, -1, -1)]
-names = "time " + " ".join(f"v(d{{bit}})" for bit in range(9, -1, -1)) + " v(ready) v(xdut.sample) v(inp) v(inn)"
+strobe = np.zeros(time.size)
+for start in 0.56e-6 + 0.05e-6 * np.arange(10):
+    strobe[(time >= start) & (time < start + 0.02e-6)] = 1.8
+columns += [strobe, np.where(time < 1.01e-6, 0.9005, 0.92), np.full(time.size, 0.9)]
+names = ("time " + " ".join(f"v(d{{bit}})" for bit in range(9, -1, -1))
+         + " v(ready) v(xdut.sample) v(inp) v(inn) v(xdut.strobe) v(xdut.topp) v(xdut.topn)")
 np.savetxt("conversion.txt", np.column_stack([time, *bits, *columns]), header=names, comments="")
 print("power_uw = {power}")
 print("ref_uw = 2.5")
@@ -56,6 +62,7 @@ def test_ideal_run(tmp_path):
     assert lines["fit_lsb"] < 1
     assert lines["power_uw"] == pytest.approx(40)
     assert lines["ref_uw"] == pytest.approx(2.5)
+    assert [lines[f"residue{index}_mv"] for index in range(1, 9)] == pytest.approx([0.5] * 8, abs=1e-6)
 
 
 def test_known_miss_is_reported(tmp_path):

@@ -25,7 +25,8 @@ MODES = {
 PREAMBLE = 2.5
 SPAN = 16
 
-VECTORS = "v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(xdut.sample) v(inp) v(inn)"
+VECTORS = ("v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(xdut.sample) v(inp) v(inn) "
+           "v(xdut.strobe) v(xdut.topp) v(xdut.topn)")
 MEASURES = ("power_uw", "ref_uw")
 
 
@@ -79,21 +80,26 @@ def run(mode, folder, header, netlist, vdd, jobs=4, ngspice="ngspice"):
         place = folder / f"conversion{index + 1}"
         log = simulate(place, deck(mode, index, header, netlist), ngspice)
         found = report.conversions(place / "conversion.txt", vdd)
-        if len(found) != 1:
-            raise capture.CaptureError(f"{place}: {len(found)} codes, not one")
-        return found[0], measures(log)
+        residues = report.residues(place / "conversion.txt", vdd)
+        if len(found) != 1 or len(residues) != 1:
+            raise capture.CaptureError(f"{place}: {len(found)} codes and {len(residues)} residues, not one")
+        return found[0], residues[0], measures(log)
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, range(len(LEVELS))))
-    lines = report.fit_figures([pair for pair, _ in results])
+    lines = report.fit_figures([pair for pair, _, _ in results])
+    lines += [(f"residue{index + 1}_mv", 1e3 * residue) for index, (_, residue, _) in enumerate(results)]
     for name in MEASURES:
-        lines.append((name, sum(power[name] for _, power in results) / len(results)))
+        lines.append((name, sum(power[name] for _, _, power in results) / len(results)))
     return lines
 
 
 def model_agreement(folder, header, netlist, lines, jobs=2, ngspice="ngspice"):
     """The noiseless model's codes for LEVELS, from block runs at this corner,
     and their largest distance from the transistors' codes among the figures.
+    Then the model's top-plate difference before the last decision, on the
+    DAC pattern of each transistor code, and its largest distance from the
+    transistors' in LSB.
 
     The transistor runs carry no mismatch draw, so the model runs without
     mismatch, kT/C and comparator noise.
@@ -101,13 +107,18 @@ def model_agreement(folder, header, netlist, lines, jobs=2, ngspice="ngspice"):
     figures = dict(lines)
     try:
         codes = [int(figures[f"code{index + 1}"]) for index in range(len(LEVELS))]
+        residues = [1e-3 * figures[f"residue{index + 1}_mv"] for index in range(len(LEVELS))]
     except KeyError as error:
         raise capture.CaptureError(f"the transistor runs give no {error.args[0]}") from None
     parameters = model.measure(folder / "model_blocks", header, netlist, modes=("fast",), noise=False,
                                jobs=jobs, ngspice=ngspice)
-    found = model.convert(folder / "model", LEVELS, parameters.plusargs(noise=False), "fast")
+    plusargs = parameters.plusargs(noise=False)
+    found = model.convert(folder / "model", LEVELS, plusargs, "fast")
+    modelled = model.replay(folder / "model_residues", LEVELS, codes, plusargs, "fast")
     return ([(f"model_code{index + 1}", code) for index, code in enumerate(found)]
-            + [("model_lsb", max(abs(mine - theirs) for mine, theirs in zip(found, codes)))])
+            + [("model_lsb", max(abs(mine - theirs) for mine, theirs in zip(found, codes)))]
+            + [(f"model_residue{index + 1}_mv", 1e3 * volts) for index, volts in enumerate(modelled)]
+            + [("residue_lsb", max(abs(mine - theirs) for mine, theirs in zip(modelled, residues)) / model.LSB)])
 
 
 def main(argv=None):

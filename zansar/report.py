@@ -5,12 +5,19 @@
 import os
 import sys
 
+import numpy as np
+
 from . import capture, fit
 
 BITS = [f"d{index}" for index in range(9, -1, -1)]
 FULL_SCALE = 1.8
 CODES = 1024
 READ_DELAY = 5e-9
+DECISIONS = 10
+
+# the top plates are read this long before STROBE crosses VDD/2, after the
+# DAC has settled and before the comparator's kickback
+RESIDUE_LEAD = 2e-9
 
 
 def conversions(path, vdd):
@@ -23,6 +30,37 @@ def conversions(path, vdd):
     edges = [edge for edge, _ in found]
     inputs = capture.sampled_inputs(time, vectors["sample"], vectors["inp"] - vectors["inn"], vdd, edges)
     return [(volts, code) for volts, (_, code) in zip(inputs, found)]
+
+
+def residues(path, vdd):
+    """Differential top-plate voltage (V) just before the last decision of every conversion in a wrdata table.
+
+    The last decision is the tenth rising edge of STROBE after the falling
+    edge of SAMPLE that took the sample, and the last before READY rises.
+    """
+    time, vectors = capture.read_table(path)
+    wanted = ["ready", "sample", "strobe", "topp", "topn"]
+    if missing := [name for name in wanted if name not in vectors]:
+        raise capture.CaptureError(f"{path}: no vector {', '.join(missing)}")
+    falls = capture.crossings(time, vectors["sample"], vdd / 2, rising=False)
+    strobes = capture.crossings(time, vectors["strobe"], vdd / 2)
+    plates = vectors["topp"] - vectors["topn"]
+    found = []
+    for edge in capture.crossings(time, vectors["ready"], vdd / 2):
+        earlier = falls[falls < edge]
+        if not earlier.size:
+            raise capture.CaptureError(f"{path}: no sampling edge comes before the code at {edge:.4g} s")
+        decisions = strobes[(strobes > earlier[-1]) & (strobes < edge)]
+        if decisions.size != DECISIONS:
+            raise capture.CaptureError(f"{path}: {decisions.size} STROBE edges between the sample at "
+                                       f"{earlier[-1]:.4g} s and the code, not {DECISIONS}")
+        instant = decisions[-1] - RESIDUE_LEAD
+        if instant < time[0]:
+            raise capture.CaptureError(f"{path}: the last decision at {decisions[-1]:.4g} s comes too early to read")
+        found.append(float(np.interp(instant, time, plates)))
+    if not found:
+        raise capture.CaptureError(f"{path}: no conversion")
+    return found
 
 
 def fit_figures(pairs):
