@@ -14,7 +14,7 @@ HD_MODELS := $(HD_LIBREF)/verilog/primitives.v $(HD_LIBREF)/verilog/sky130_fd_sc
 
 export PDK_ROOT
 
-.PHONY: all logic dac deps tb test convert burst crossings plots datasheet signoff clean
+.PHONY: all logic dac deps tb test convert burst spectrum crossings plots datasheet signoff clean
 
 all: logic dac build/gds/comparator.gds
 
@@ -100,6 +100,11 @@ convert: deps all
 
 burst: all
 	signoff sim signoff/zansar.toml adc_burst --corner tt
+
+# coherent sine on transistors in eight decks side by side, beside the model
+spectrum: deps all
+	signoff sim signoff/zansar.toml adc_spectrum --corner tt --out build/spectrum
+	$(PYTHON) -m zansar.transistor_spectrum --plot build/spectrum/spec/adc_spectrum/tt doc/transistor_spectrum.png
 
 # comparator delay against overdrive, for the documents
 plots: deps all

@@ -44,7 +44,7 @@ make test
 make convert
 ```
 
-`bash .ci/run` installs the tools' packages, builds everything, runs the tests and then both sign-offs: `signoff run signoff/comparator.toml` judges the drawn comparator alone (DRC, LVS, extraction, its noise row and its planted layout fault), and `signoff run signoff/zansar.toml` every row of the converter, the model, the logic bench and the flow, with its planted faults. The other targets are kept out of CI. `make datasheet` redraws the datasheet's curves and its table of characteristics from the output of the last sign-off run. `make plots` draws the comparator's delay against overdrive and its layout picture. `make crossings` runs every comparator bench where the passives cross the transistors and writes the table Comparator at the crossing corners. `make burst` runs the eight conversions back to back in one deck, about 20 minutes at tt. The layout script runs under the Python that has KLayout's module, `$PYTHON_EXE`.
+`bash .ci/run` installs the tools' packages, builds everything, runs the tests and then both sign-offs: `signoff run signoff/comparator.toml` judges the drawn comparator alone (DRC, LVS, extraction, its noise row and its planted layout fault), and `signoff run signoff/zansar.toml` every row of the converter, the model, the logic bench and the flow, with its planted faults. The other targets are kept out of CI. `make datasheet` redraws the datasheet's curves and its table of characteristics from the output of the last sign-off run. `make plots` draws the comparator's delay against overdrive and its layout picture. `make crossings` runs every comparator bench where the passives cross the transistors and writes the table Comparator at the crossing corners. `make burst` runs the eight conversions back to back in one deck, about 20 minutes at tt. `make spectrum` converts 64 samples of a coherent -0.5 dBFS sine in fast mode at tt on transistors, as eight decks of eight back-to-back conversions that run side by side, prints SNDR, SFDR and ENOB, and draws `doc/transistor_spectrum.png` beside the noiseless model's spectrum of the same record. The layout script runs under the Python that has KLayout's module, `$PYTHON_EXE`.
 
 ## 4. Repository
 
