@@ -203,14 +203,13 @@ its worst figure over the corners that it names, that corner, and the view
 that was simulated. A row with two bounds shows its least and greatest
 figures. Offsets and the DAC's mismatch are the sigma of 40 fixed-seed
 mismatch samples at tt. The table is written by ``make datasheet`` from the
-run's own values.
+run's own values. The last rows, from dac_settling on, are the design
+review's own rows beside the specification's. The logic and flow rows are
+judged once, with no analog corner: the logic in Icarus, and the routed
+controller at the kit's slow and fast Liberty views. The gain error and the
+input range that does not clip follow the rows.
 
 .. include:: characteristics.rst
-
-The last five rows, from dac_settling to offset_loads, are the design review's
-own rows beside the specification's. The logic and flow rows are judged once,
-with no analog corner: the logic in Icarus, and the routed controller at the
-kit's slow and fast Liberty views.
 
 The noise rows are estimates from .noise at the comparator's integration
 operating point, integrated to 1/(2 t0), because ngspice has no periodic
@@ -219,7 +218,11 @@ noise_quiet_stretch) come from the real-number model, with every parameter
 measured by block simulations at the same corner in the same run.
 At every corner the model samples a -0.5 dBFS sine in quiet mode at 250 kS/s,
 1,024 conversions with START held and the tone in bin 103, with kT/C,
-comparator noise and DAC unit mismatch on and fixed seeds. Its SNDR is 59.03
+comparator noise and DAC unit mismatch on. The model bench repeats the record
+with eight fixed pairs of mismatch and noise seeds on one set of block runs,
+and sndr_db, the figure of both SNDR rows, is the mean of the eight, printed
+with the least and the greatest. The run of this section took the first pair
+alone (mismatch seed 7, noise seed 1). Its SNDR is 59.03
 dB at ss_cold, the worst corner, and 59.23 dB at tt, 59.69 dB at ss_hot and
 59.30 dB at ff_hot, so the stretch row of 59 dB is also met, by 0.03 dB. The
 code-domain signal is 0.19 to 0.32 dB above the input's -0.5 dBFS, because the
@@ -289,7 +292,13 @@ with the extracted comparator and the routed controller, in fast mode at every
 corner and in quiet mode at tt. The noiseless model (kT/C, noise and mismatch
 off, since the transistor runs carry no mismatch draw) gives the same codes at
 tt, ss_hot and ss_cold, and 716 in place of 717 for the 347 mV input at
-ff_hot, so model_lsb is 0, 0, 0 and 1. The gain is the fitted slope against
+ff_hot, so model_lsb is 0, 0, 0 and 1. Codes cannot show a model error below
+one LSB, so the model_residue row compares analog levels as well. For each
+input, the differential top-plate voltage just before the last decision
+(STROBE rising in cycle 13) is read from the transistor run, and the
+noiseless model replays the first nine decisions of the transistor code and
+gives its own top-plate difference at the same strobe. The row holds the
+largest difference to 0.25 LSB. The gain is the fitted slope against
 the ideal 1,024 codes over 1.8 V. Supply power is analog plus logic, with
 IBIAS drawn from VDD, and the reference's own charge is listed apart. At
 ff_hot the preamplifier's outputs sit above VREF, so its poly resistors return

@@ -2,6 +2,8 @@
 # test_datasheet.py   reading a sign-off run for the datasheet curves
 # ------------------------------------------------------------------------------
 
+import shutil
+
 import pytest
 
 from zansar import datasheet
@@ -87,3 +89,63 @@ def test_garbled_values_fail(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nnoise_quiet,tt,abc,mV,schematic\n")
     with pytest.raises(datasheet.DatasheetError, match="garbled"):
         datasheet.values(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Input range and gain error
+# ------------------------------------------------------------------------------
+
+CASE_RUN = datasheet.ROOT / "tests" / "cases" / "datasheet_run"
+
+
+def test_input_range_known_answer():
+    # 1.037 x 1024 / 1.8 = 589.94 codes a volt, 511.5 codes either side
+    low, high, error = datasheet.input_range(1.037, 511.5)
+    assert (low, high) == pytest.approx((-0.86704, 0.86704), abs=1e-5)
+    assert error == pytest.approx(3.7)
+
+
+def test_input_range_follows_the_midscale_code():
+    low, high, _ = datasheet.input_range(1.0, 500.0)
+    assert low == pytest.approx(-500 * 1.8 / 1024)
+    assert high == pytest.approx(523 * 1.8 / 1024)
+    low, high, _ = datasheet.input_range(1.0, 523.0)
+    assert (low, high) == pytest.approx((-523 * 1.8 / 1024, 500 * 1.8 / 1024))
+
+
+@pytest.mark.parametrize("gain, midscale", [(0.0, 511.5), (-1.02, 511.5), (1.02, -3.0), (1.02, 1030.0)])
+def test_input_range_of_a_broken_line_fails(gain, midscale):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.input_range(gain, midscale)
+
+
+def test_range_table_of_every_corner():
+    lines = datasheet.range_table(CASE_RUN)
+    rows = [line for line in lines if line.startswith("   * - ")][1:]
+    assert [row.split("- ")[1] for row in rows] == list(datasheet.CORNERS)
+    text = "\n".join(lines)
+    assert "     - 1.0370\n     - +3.70\n     - -0.867\n     - +0.867" in text
+    assert "     - 1.0210\n     - +2.10\n     - -0.882\n     - +0.879" in text
+
+
+def test_range_table_without_a_corner_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE_RUN, run)
+    shutil.rmtree(run / "spec" / "adc_fast" / "ss_hot")
+    with pytest.raises(datasheet.DatasheetError, match="no log"):
+        datasheet.range_table(run)
+
+
+def test_range_table_without_a_gain_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE_RUN, run)
+    (run / "spec" / "adc_fast" / "tt" / "command.log").write_text("midscale_code = 511.3\n")
+    with pytest.raises(datasheet.DatasheetError, match="gain"):
+        datasheet.range_table(run)
+
+
+def test_characteristics_hold_the_residue_row_and_the_range(tmp_path):
+    datasheet.characteristics(datasheet.ROOT / "signoff" / "zansar.toml", CASE_RUN, tmp_path / "out.rst")
+    text = (tmp_path / "out.rst").read_text()
+    assert "   * - model_residue\n     - at most 0.25\n     - 0.21\n     - LSB\n     - ff_hot" in text
+    assert text.index("model_residue") < text.index("Gain error (%)")
