@@ -570,7 +570,7 @@ def compile_model(folder, iverilog="iverilog"):
     (folder / "compile.log").write_text(compiled.stdout)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog failed in {folder}; see compile.log")
-    return folder / "model.vvp"
+    return (folder / "model.vvp").resolve()
 
 
 def run_model(folder, executable, inputs, plusargs=(), mode="fast", decisions=None, vvp="vvp"):
@@ -592,7 +592,7 @@ def run_model(folder, executable, inputs, plusargs=(), mode="fast", decisions=No
         (folder / "decisions.txt").write_text("".join(f"{int(code)}\n" for code in decisions))
         options += ["+decisions=decisions.txt", "+residues=residues.txt"]
     (folder / "plusargs.txt").write_text("\n".join(options) + "\n")
-    done = subprocess.run([vvp, "-n", str(executable), *options], cwd=folder, stdin=subprocess.DEVNULL,
+    done = subprocess.run([vvp, "-n", str(Path(executable).resolve()), *options], cwd=folder, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "model.log").write_text(done.stdout)
     if done.returncode != 0 or f"DONE {len(inputs)} conversions" not in done.stdout:
