@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 
 * Set by the deck that includes it: the input sources inp_src and inn_src,
-* sample_src, and one source a control line, ctlp16_src to ctln0_src. STROBE
+* sample_src, zero_src, and one source a control line, ctlp16_src to
+* ctln0_src. STROBE
 * stays low and FAST high, so the comparator loads the plates as it does
 * between decisions.
 
@@ -26,6 +27,7 @@ cinp inp     0   2p
 cinn inn     0   2p
 
 rsample sample_src sample 50
+rzero   zero_src   zero   50
 rstrobe 0          strobe 50
 rfast   vdd        fast   50
 
@@ -70,6 +72,7 @@ rctln0  ctln0_src  ctln0  50
 
 xswitchp inp topp sample vdd 0 sample_switch
 xswitchn inn topn sample vdd 0 sample_switch
+xzero    topp topn zero vref vdd 0 zero_switch
 xdac topp topn ctlp16 ctlp15 ctlp14 ctlp13 ctlp12 ctlp11 ctlp10 ctlp9 ctlp8 ctlp7 ctlp6 ctlp5 ctlp4
 + ctlp3 ctlp2 ctlp1 ctlp0 ctln16 ctln15 ctln14 ctln13 ctln12 ctln11 ctln10 ctln9 ctln8 ctln7 ctln6
 + ctln5 ctln4 ctln3 ctln2 ctln1 ctln0 vref 0 dac
@@ -82,6 +85,7 @@ cdoutb doutb 0 10f
 ctopp   topp   0 20f
 ctopn   topn   0 20f
 csample sample 0 10f
+czero   zero   0 10f
 cstrobe strobe 0 10f
 cfast   fast   0 10f
 cdout   dout   0 10f

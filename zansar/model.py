@@ -35,16 +35,18 @@ OFFSET_RANGE_MV = 30
 FRONTEND_INPUTS = (0.88, -0.88, 0.76, -0.76, 0.62, -0.62, 0.46, -0.46, 0.32, -0.32,
                    0.2, -0.2, 0.1, -0.1, 0.04, -0.04, 0.0)
 
-# front-end run slots (s): track, hold, the pattern of the input's code, then
-# a pattern STEP codes nearer midscale
-SLOT = 550e-9
-SAMPLE_FALL = 250e-9
-HOLD_READ = 295e-9
-NEAR_START = 300e-9
-NEAR_READ = 395e-9
-STEP_START = 400e-9
-STEP_READ = 495e-9
-PATTERN_END = 500e-9
+# front-end run slots (s): zero, track, hold, the pattern of the input's
+# code, then a pattern STEP codes nearer midscale; the zeroing lasts two fast
+# clock periods, as in cycles 14 and 15
+SLOT = 625e-9
+SAMPLE_RISE = 125e-9
+SAMPLE_FALL = 375e-9
+HOLD_READ = 420e-9
+NEAR_START = 425e-9
+NEAR_READ = 520e-9
+STEP_START = 525e-9
+STEP_READ = 620e-9
+PATTERN_END = 625e-9
 STEP = 16
 EDGE = 1e-9
 
@@ -278,18 +280,19 @@ def step_code(code):
 
 
 def frontend_body(dac, inputs=FRONTEND_INPUTS):
-    """Deck body: each input is tracked and held, then met by the pattern of its
-    ideal code and by a pattern STEP codes away."""
+    """Deck body: each input is tracked from plates zeroed on VREF and held,
+    then met by the pattern of its ideal code and by a pattern STEP codes away.
+    The run starts in hold, so the boot capacitors start charged."""
     startp, startn = reset_controls()
     events = {f"ctl{side}{line}": [] for side in "pn" for line in range(LINES)}
-    sample, source = [], []
+    sample, zero, source = [], [], []
     measures = []
     for slot, volts in enumerate(inputs):
         begin = slot * SLOT
         if slot:
-            sample.append((begin, "{vdd}"))
-            source.append((begin, volts))
-        sample.append((begin + SAMPLE_FALL, 0))
+            source.append((begin + SAMPLE_RISE, volts))
+        zero += [(begin + SAMPLE_RISE, 0), (begin + PATTERN_END, "{vdd}")]
+        sample += [(begin + SAMPLE_RISE, "{vdd}"), (begin + SAMPLE_FALL, 0)]
         code = ideal_code(volts)
         nearp, nearn = code_controls(code)
         stepp, stepn = code_controls(step_code(code))
@@ -309,7 +312,8 @@ def frontend_body(dac, inputs=FRONTEND_INPUTS):
     lines = [f".include {ROOT}/benches/frontend.inc", "",
              f"vinp inp_src 0 {input_side(1)}",
              f"vinn inn_src 0 {input_side(-1)}",
-             f"vsample sample_src 0 {pwl(sample, '{vdd}')}"]
+             f"vsample sample_src 0 {pwl(sample, 0)}",
+             f"vzero zero_src 0 {pwl(zero, '{vdd}')}"]
     for side, start in (("p", startp), ("n", startn)):
         for line in range(LINES - 1, -1, -1):
             lines.append(f"vctl{side}{line} ctl{side}{line}_src 0 "
