@@ -11,7 +11,10 @@ a 16 MHz clock, and at 250 kS/s in quiet mode, on a 4 MHz clock, where its
 comparator integrates longer for less noise. One LSB is 1.76 mV.
 
 The input is sampled on the top plates of a split binary capacitor DAC of
-cap_mim_m3_1 units through low-threshold transmission gates. The DAC's
+cap_mim_m3_1 units through bootstrapped NMOS switches, whose gate is held
+about VDD above the input while they track, so their on-resistance and
+charge follow the input far less than a transmission gate's. A zeroing
+switch returns both top plates to VREF before every sample. The DAC's
 two-level drivers keep the comparator's common mode at 0.9 V through the
 conversion. The comparator has a static preamplifier on the top plates (gain
 4.7 to 6.8) and a dual-tail dynamic latch behind it. In fast mode a clocked
@@ -34,11 +37,11 @@ The signal path and the controls between the blocks are shown below.
 
    VINP ─┐
    VINN ─┴─► sample_switch ─► TOPP, TOPN ─► comparator ─► DOUT ─► sar_logic ─► D[9:0], READY
-                   ▲               ▲            ▲   ▲                 │  ▲
-                   │              dac          bias  │                 │  └── CLK, START, MODE, RST_N
-                   │             ▲   ▲          ▲    │                 │
-                   │             │  VREF      IBIAS  │                 │
-                   └── SAMPLE ───┴─ CTLP, CTLN ──────┴── STROBE, FAST ─┘
+                   ▲               ▲  ▲         ▲   ▲                 │  ▲
+                   │    zero_switch┘ dac       bias  │                 │  └── CLK, START, MODE, RST_N
+                   │          ▲     ▲   ▲       ▲    │                 │
+                   │          │     │  VREF   IBIAS  │                 │
+                   └─ SAMPLE ─┴ ZERO┴─ CTLP, CTLN ───┴── STROBE, FAST ─┘
 
 The blocks are listed in the table below.
 
@@ -50,7 +53,12 @@ The blocks are listed in the table below.
      - Circuit
      - View in the figures
    * - sample_switch
-     - low-threshold NMOS and PMOS transmission gate, one a side
+     - bootstrapped standard-threshold NMOS, 0.75 um by 0.15 um, with a
+       24 um by 24 um MIM boot capacitor, one a side
+     - schematic
+   * - zero_switch
+     - low-threshold transmission gate from each top plate to VREF, on
+       while ZERO is high
      - schematic
    * - dac
      - 512 units of 2 um by 2 um a side, bits 8 to 1 split in two halves,

@@ -6,8 +6,10 @@ Design review of zansar
 
 The plan was reviewed before design work, by reading it against the
 specification and working concrete cases through it. A second reading of the
-plan added case R1, and the plan's move to a static preamplifier added DR10
-to DR13. Each finding below names the failing case, its severity, the fix
+plan added case R1, the plan's move to a static preamplifier added DR10
+to DR13, and its bootstrapped switch with top-plate zeroing added DR14 and
+DR18. Findings DR15 to DR17 belong to the start-up offset calibration, which
+is not built yet, and stand in signoff/pending with it. Each finding below names the failing case, its severity, the fix
 taken, and the row or run that covers it. Comparator figures come from the
 extraction of the drawn comparator, the others from the schematic, and all
 from the sign-off run named in section 2 unless another run is named.
@@ -99,9 +101,12 @@ from the sign-off run named in section 2 unless another run is named.
      - At 1.62 V and -40 C with 0.9 V on the switch, a W/L of 5 gives 15 to
        35 kOhm, and a step between inputs is not settled after 250 ns.
      - serious
-     - The switch NMOS is 15 um by 0.5 um and the PMOS 20 um by 0.35 um, both
-       low threshold. The converter bench steps the input before every sample.
-     - switch_ron at every corner and linearity_fast at ss_cold: 0.92 kOhm at ss_cold, and a fit of 0.13 LSB there
+     - The first build's transmission gate had a 15 um by 0.5 um NMOS and a
+       20 um by 0.35 um PMOS, both low threshold. The bootstrapped switch
+       that replaced it holds its gate about 0.93 VDD or more above the
+       input, so a 0.75 um by 0.15 um standard-threshold device is enough.
+       The converter bench steps the input before every sample.
+     - switch_ron at every corner and linearity_fast at ss_cold: @RON@
    * - DR10
      - With diode-connected PMOS loads the preamplifier's outputs, which are
        the dual-tail gates, sit at VDD less a PMOS \|Vgs\| and move by about
@@ -156,6 +161,54 @@ from the sign-off run named in section 2 unless another run is named.
        ratio_fast 0.786 (ff_hot) to 1.057 (ss_cold), ratio_quiet 0.949
        (ss_hot) to 1.033 (ff_hot); the gates dip by 47 mV at ss_cold and
        70 mV at ff_hot in fast mode
+   * - DR14
+     - Each sample starts from the previous one, so with a 1 ns gate edge the
+       main switch's gate-drain voltage is 0.91 VDD plus the input step until
+       the plate follows: 2.46 V at ff_hot after a full-scale step, against
+       the 1.98 V rating.
+     - serious
+     - The zeroing switch (low-threshold transmission gates, 2 um) returns
+       both plates to VREF in cycles 14 and 15 and while idle, so a sample
+       starts at most 0.45 V from its input. The boosted gate is fed through
+       a 190 kOhm poly resistor, which sets its rising edge at 3 ns or
+       slower. The discharge stack's upper device is low threshold with a
+       keeper on the stack node, and every device is checked against one
+       limit, 2.08 V, at every corner (switch discharge-stack design-failure
+       note).
+     - switch_stress at every corner, with a full-scale step between samples
+       and the gate's 10-90% rise time printed beside it: @STRESS@
+   * - DR18
+     - The first controller reset with SAMPLE high, so after power-up the
+       first sample is taken before the boot capacitor has ever been charged,
+       and the plate stops a threshold below the input.
+     - moderate
+     - The controller resets and idles with SAMPLE low and ZERO high, and
+       samples only in cycles 0 to 3, so the boot capacitors charge while
+       RST_N is low and no boosted gate floats between conversions.
+     - switch_startup, run with VDD rising from 0 in 100 ns with every
+       capacitor empty, RST_N released a quarter period later and START held,
+       so the first conversion starts on the first edge that can accept it:
+       @STARTUP@. The logic bench checks SAMPLE low and ZERO high in reset and
+       idle at every half period (test reset_and_idle_in_hold)
+   * - R2
+     - A sample after a full-scale input may keep some of it, which a
+       housekeeping channel behind a multiplexer cannot accept.
+     - serious
+     - The zeroing of DR14 returns both plates to VREF before every sample.
+     - memory: 0.1 V converted right after +0.9 V against 0.1 V converted
+       from reset, @MEMORY@
+   * - R3
+     - A noiseless model that matches the transistor codes within 1 LSB can
+       still carry a wrong bow, because codes do not show errors below one
+       LSB. Scaling the measured bow by 0 or by 2 passed model_agreement at
+       every corner.
+     - serious
+     - The model_residue row compares the top-plate difference just before
+       the last decision, on the transistors' own DAC pattern, to 0.25 LSB.
+     - model_residue at every corner: @RESIDUE@. On the adc_fast run at tt,
+       the model with its bow scaled by 0 gives model_lsb 1 and residue_lsb
+       @BOW0@, and by 2 gives model_lsb 0 and residue_lsb @BOW2@, so
+       model_residue catches both and model_agreement neither
    * - R1
      - Weak pull-ups at ss_cold leave 9 mV of the bit-8 step at the strobe. The
        eight linearity inputs stay at least 96 mV from decisions 2 and 3, so

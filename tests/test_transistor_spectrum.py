@@ -68,7 +68,7 @@ def test_a_missing_or_short_deck_fails(change):
 # ------------------------------------------------------------------------------
 
 def source(text):
-    match = re.search(r"^vinp inp 0 sin\(0\.9 (\S+) (\S+) 0 0 (\S+)\)", text, re.M)
+    match = re.search(r"^vinp\s+inp\s+0 sin\(0\.9 (\S+) (\S+) 0 0 (\S+)\)", text, re.M)
     return float(match[1]), float(match[2]), float(match[3])
 
 

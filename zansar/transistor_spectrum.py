@@ -59,11 +59,15 @@ def deck(index, conversions, header, netlist, count=SAMPLES, cycles=TONE_BIN):
 .include "{netlist}"
 .include "{ROOT}/cells/zansar.spice"
 .param period={period:g} mode={level} tstart={start:g}
-.include "{ROOT}/benches/spectrum.inc"
+.include "{ROOT}/benches/conversion.inc"
 
-* sine at bin {cycles} of {count}, the same record in every deck
-vinp inp 0 sin(0.9 {half:.9g} {frequency:.12g} 0 0 {degrees:.9g})
-vinn inn 0 sin(0.9 {-half:.9g} {frequency:.12g} 0 0 {degrees:.9g})
+* START is held from tstart, so conversion j samples at tstart + (16 j + 4)
+* periods; the sine is at bin {cycles} of {count}, the same record in every deck
+vdd    vdd       0 {{vdd}}
+vrst   rst_src   0 pwl(0 0 {{period/4}} 0 {{period/4+1n}} {{vdd}})
+vstart start_src 0 pwl(0 0 {{tstart-period/2}} 0 {{tstart-period/2+1n}} {{vdd}})
+vinp   inp       0 sin(0.9 {half:.9g} {frequency:.12g} 0 0 {degrees:.9g})
+vinn   inn       0 sin(0.9 {-half:.9g} {frequency:.12g} 0 0 {degrees:.9g})
 
 .options klu
 .tran {step:g} {stop:g} 0 {largest:g}
