@@ -115,7 +115,7 @@ plots: deps all
 datasheet: deps
 	$(PYTHON) -m zansar.datasheet build/signoff/zansar --out doc
 
-# comparator benches where the passives cross the transistors, outside CI
+# comparator and switch benches where the passives cross the transistors, outside CI
 crossings: deps all
 	$(PYTHON) -m zansar.crossings doc/crossings.md
 

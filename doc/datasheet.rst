@@ -177,11 +177,11 @@ A START during a conversion is ignored. An input beyond full scale gives code
 -----------------------------
 
 All figures come from one run, ``bash .ci/run`` with an empty HOME on a clean
-clone of commit cee233d, on 2026-12-25, whose last steps are ``signoff run
+clone of commit 66e1c35, on 2026-12-26, whose last steps are ``signoff run
 signoff/comparator.toml`` (SIGNOFF PASS) and ``signoff run
-signoff/zansar.toml`` (SIGNOFF PASS). The commits after it change only the
-documents. The run took 19.7 minutes of wall time and 135 minutes of CPU time
-on 8 cores. The same run of commits 3850f9a and 2d88e4c gave the same figures.
+signoff/zansar.toml`` (SIGNOFF PASS). The run took 27.6 minutes of wall time
+and 183 minutes of CPU time on 8 cores. The commits after it are named in
+section 7 with the run that checked them.
 
 The corners are listed in the table below. The kit's high passives go with
 the slow corners and its low passives with the fast one.
@@ -238,17 +238,50 @@ At every corner the model samples a -0.5 dBFS sine in quiet mode at 250 kS/s,
 1,024 conversions with START held and the tone in bin 103, with kT/C,
 comparator noise and DAC unit mismatch on. The model bench repeats the record
 with eight fixed pairs of mismatch and noise seeds on one set of block runs,
-and sndr_db, the figure of both SNDR rows, is the mean of the eight, printed
-with the least and the greatest. The run of this section took the first pair
-alone (mismatch seed 7, noise seed 1). Its SNDR is 59.03
-dB at ss_cold, the worst corner, and 59.23 dB at tt, 59.69 dB at ss_hot and
-59.30 dB at ff_hot, so the stretch row of 59 dB is also met, by 0.03 dB. The
-code-domain signal is 0.19 to 0.32 dB above the input's -0.5 dBFS, because the
-front end's gain is above 1. The comparator noise that the model carries in
-quiet mode is 0.359 mV rms at ff_hot, which meets the 0.5 mV row but misses
-the 0.35 mV stretch row by 2.6%. A stretch row gates nothing, and this one is
-printed as missed in every run. The model's parameters at each corner are
-listed in the table below.
+and sndr_db, the figure of both SNDR rows, is the mean of the eight. The
+SNDR of each corner is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - SNDR, quiet mode, model (dB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - mean of the eight seed pairs
+     - 60.42
+     - 60.72
+     - 60.52
+     - 59.10
+   * - least and greatest pair
+     - 60.11, 60.94
+     - 60.47, 60.89
+     - 60.38, 60.76
+     - 58.82, 59.29
+   * - SFDR of the first pair
+     - 70.3
+     - 72.0
+     - 69.5
+     - 69.8
+
+The worst corner is ff_hot, where the mean meets the 59 dB stretch row by
+0.10 dB and three of the eight pairs fall below it. The first build, with
+transmission gates, gave 59.03 dB at ss_cold with the first pair alone. The
+bootstrapped switch holds its gate drive nearly constant over the input, so
+the front end's bow, which the model takes from the front-end run, has a
+smaller third-order part: at tt the model's SFDR rose from 64.3 dB to
+70.3 dB, and the first pair's SNDR rose by 1.2 to 1.5 dB at tt, ss_hot and
+ss_cold. At ff_hot the first pair gives 59.29 dB, as before (59.30 dB), since
+the comparator's quiet-mode noise of 0.359 mV rms and kT/C of 0.053 mV, not the
+bow, set the SNDR there. The code-domain signal is 0.34 to 0.40 dB above the
+input's -0.5 dBFS, because the converter's gain is above 1. The comparator
+noise that the model carries in quiet mode is 0.359 mV rms at ff_hot, which
+meets the 0.5 mV row but misses the 0.35 mV stretch row by 2.7%. A stretch
+row gates nothing, and this one is printed as missed in every run.
+
+The model's parameters at each corner are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -260,25 +293,35 @@ listed in the table below.
      - ss_cold
      - ff_hot
    * - top-plate capacitance a side (pF)
-     - 4.84
-     - 5.86
-     - 5.87
-     - 3.95
+     - 4.83
+     - 5.85
+     - 5.85
+     - 3.94
    * - top-plate parasitic a side, besides the units (fF)
-     - 110
-     - 110
-     - 115
-     - 105
+     - 95
+     - 93
+     - 99
+     - 91
    * - sampled kT/C, differential (mV rms)
      - 0.041
      - 0.043
      - 0.033
      - 0.053
    * - sampling gain of the switch and plates
-     - 1.0095
-     - 1.0076
-     - 1.0058
-     - 1.0133
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 0.9999
+   * - front-end gain near the common mode
+     - 0.9948
+     - 0.9970
+     - 0.9948
+     - 0.9956
+   * - largest bow of the held input from its line (mV)
+     - 0.55
+     - 0.33
+     - 0.54
+     - 0.49
    * - unit capacitor mismatch sigma (%)
      - 0.219
      - 0.209
@@ -309,22 +352,24 @@ The eight DC inputs of the linearity rows give the codes below on transistors,
 with the extracted comparator and the routed controller, in fast mode at every
 corner and in quiet mode at tt. The noiseless model (kT/C, noise and mismatch
 off, since the transistor runs carry no mismatch draw) gives the same codes at
-tt, ss_hot and ss_cold, and 716 in place of 717 for the 347 mV input at
-ff_hot, so model_lsb is 0, 0, 0 and 1. Codes cannot show a model error below
+tt, ss_cold and ff_hot, and 312 in place of 311 for the -347 mV input at
+ss_hot, so model_lsb is 0, 1, 0 and 0. Codes cannot show a model error below
 one LSB, so the model_residue row compares analog levels as well. For each
 input, the differential top-plate voltage just before the last decision
 (STROBE rising in cycle 13) is read from the transistor run, and the
 noiseless model replays the first nine decisions of the transistor code and
 gives its own top-plate difference at the same strobe. The row holds the
-largest difference to 0.25 LSB. The gain is the fitted slope against
-the ideal 1,024 codes over 1.8 V. Supply power is analog plus logic, with
-IBIAS drawn from VDD, and the reference's own charge is listed apart. At
-ff_hot the preamplifier's outputs sit above VREF, so its poly resistors return
-a little current into the reference.
+largest difference to 0.25 LSB, and the run gave at most 0.030 LSB (0.05 mV).
+The gain is the fitted slope against the ideal 1,024 codes over 1.8 V. Supply
+power is analog plus logic, with IBIAS drawn from VDD, and the reference's own
+charge is listed apart. The reference figure is the net of the DAC's charge
+and the small current that the preamplifier's poly resistors return into
+VREF, so it goes negative where the DAC draws little, at ff_hot and in quiet
+mode.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 42 9 9 13 13
+   :widths: 12 38 8 8 10 11 13
 
    * - Corner
      - Codes for -116, 810, -579, 347, -810, 116, 579, -347 mV
@@ -332,36 +377,125 @@ a little current into the reference.
      - Gain
      - Supply (uW)
      - Reference (uW)
+     - Model residue (LSB)
    * - tt
-     - 443, 985, 173, 715, 38, 580, 850, 308
-     - 0.66
-     - 1.028
-     - 88.1
-     - 0.48
+     - 444, 979, 177, 712, 44, 579, 846, 311
+     - 0.52
+     - 1.015
+     - 90.1
+     - 0.14
+     - 0.028
    * - ss_hot
-     - 444, 983, 174, 714, 40, 579, 849, 309
-     - 0.37
-     - 1.024
-     - 81.2
-     - 0.98
+     - 445, 978, 178, 712, 45, 579, 845, 311
+     - 0.69
+     - 1.013
+     - 83.4
+     - 0.69
+     - 0.021
    * - ss_cold
-     - 444, 982, 175, 713, 41, 579, 848, 310
-     - 0.13
-     - 1.021
-     - 71.7
-     - 1.50
+     - 445, 978, 178, 712, 45, 579, 845, 312
+     - 0.43
+     - 1.013
+     - 73.3
+     - 1.09
+     - 0.030
    * - ff_hot
-     - 443, 989, 170, 717, 34, 580, 853, 307
-     - 0.73
-     - 1.037
-     - 115.2
-     - -0.31
+     - 444, 981, 176, 713, 42, 579, 847, 310
+     - 0.34
+     - 1.019
+     - 119.2
+     - -0.57
+     - 0.014
    * - tt, quiet mode
-     - 443, 985, 173, 715, 38, 580, 850, 308
-     - 0.66
-     - 1.028
-     - 64.4
-     - 0.03
+     - 444, 979, 177, 712, 44, 579, 846, 311
+     - 0.52
+     - 1.015
+     - 64.9
+     - -0.11
+     - not judged
+
+The sampling switches and the zeroing switch are judged by their own benches,
+with the DAC in its reset state, the 20 fF route estimate and the extracted
+comparator on each plate. The figures of each corner are listed in the table
+below. The on-resistance is read while the switch tracks ten levels from
+0.45 V to 1.35 V with 5 uA drawn from each plate. The stress is the largest
+gate-source, gate-drain or drain-source voltage of any device of both sampling
+switches and the zeroing switch over conversions with a full-scale step
+between samples, against the 1.8 V devices' rating plus 10% and 0.1 V for
+edges. The gate drive is the boosted gate-source voltage over VDD while
+sampling 1.35 V. The droop is that of +0.9 V held over a quiet-mode conversion
+while the pins sit at -0.9 V. The SFDR is that of 64 held top-plate
+differences of a -0.5 dBFS sine of 31 periods at 1 MS/s, read at the first
+decision. The start-up and memory figures come from the whole converter on
+transistors: VDD rises from 0 in 100 ns with every capacitor empty, RST_N is
+released a quarter period later and START is held, so the first conversion
+(+0.9 V) starts on the first edge that can accept it and 0.1 V follows back to
+back. Its code is held against 0.1 V converted from reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 16 16 16 16
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - on-resistance, worst (kOhm), switch_ron
+     - 4
+     - 1.36
+     - 2.46
+     - 1.51
+     - 1.38
+   * - stress (V), switch_stress
+     - 2.08
+     - 1.958
+     - 1.892
+     - 1.999
+     - 2.057
+   * - gate rising edge, 10% to 90% (ns)
+     - 3 or more
+     - 4.22
+     - 5.88
+     - 5.84
+     - 3.44
+   * - gate drive over VDD while sampling
+     -
+     - 0.976
+     - 0.973
+     - 0.987
+     - 0.935
+   * - droop over a quiet conversion (LSB), hold_droop
+     - 0.1
+     - 0.0008
+     - 0.0135
+     - 0.0006
+     - 0.0011
+   * - SFDR of the held samples (dB), switch_sfdr
+     - 72
+     - 83.6
+     - 77.1
+     - 81.2
+     - 85.6
+   * - first gate drive over its settled value, switch_startup
+     - 0.95
+     - 0.9998
+     - 0.9994
+     - 1.0000
+     - 0.9989
+   * - 0.1 V after +0.9 V, against 0.1 V from reset (LSB), memory
+     - 1
+     - 0 (570)
+     - 0 (569)
+     - 0 (569)
+     - 0 (570)
+
+The stress row has 23 mV of margin at ff_hot, the switch's weakest corner.
+In ``signoff sim`` runs of the switch bench, outside the run of this section,
+the zeroing switch returned the plates to within 36 mV of VREF at ss_cold in
+cycles 14 and 15, and to within 1 mV at tt and ff_hot (zero switch
+design-failure note).
 
 The controller's rows come from commands that no analog corner bears on. The
 cocotb bench drives the model with an ideal front end around the sar_logic
@@ -372,11 +506,14 @@ a held START, MODE changed between and during conversions, inputs beyond full
 scale, and RST_N during a conversion. It found no failed check. The Icarus
 reset test drives unknown and floating values on the inputs before and during
 reset and found no unknown output after reset, on the RTL and on the routed
-netlist. The routed controller has 142 logic cells on a 67 um square die, with
-a clock tree of eight clkbuf_2. Timed one corner at a time on its own RC
-extraction with a 5% derate, its worst setup slack is 0.52 ns at the slow view
-(ss_n40C_1v60) and 1.48 ns at the fast one (ff_n40C_1v95), and its worst hold
-slack 0.18 ns and 0.15 ns. The kit has no view at 1.62 V or 1.98 V, so the
+netlist. A further test holds START through reset, runs three conversions back
+to back, idles 40 cycles in each mode with the input and MODE moving, and
+asserts and releases RST_N while idle. At every check point SAMPLE and ZERO are
+never high together, and SAMPLE rises and ZERO falls once for each accepted
+START. The routed controller has 144 logic cells, with a clock tree of eight
+clkbuf_2. Timed one corner at a time on its own RC extraction with a 5% derate,
+its worst setup slack is 0.51 ns at the slow view (ss_n40C_1v60) and 1.48 ns
+at the fast one (ff_n40C_1v95), and its worst hold slack 0.15 ns and 0.11 ns. The kit has no view at 1.62 V or 1.98 V, so the
 slow view is 20 mV below the lowest supply and the fast one 30 mV below the
 highest. The routed design has no DRC marker, antenna violation or unrouted
 net.
@@ -422,9 +559,14 @@ The planted faults of the run of section 5 were each caught. A dropped source
 contact on one preamplifier finger failed LVS. A bypassed mode switch of the
 second tail failed t0_quiet. One unit missing from the P side's bit-8 half A
 failed sndr_quiet, through the model, which reads the DAC's unit counts from
-its netlist. MODE sampled on every clock edge failed logic_bench. Every
-comparator row also holds where the passives cross the transistors (ff
-devices with high passives at 1.62 V and 125 C, and ss devices with low
-passives at 1.98 V and -40 C), in the table Comparator at the crossing
-corners, outside CI. The DAC, the sampling switch and the bias cell are not
-drawn, so they are simulated from their schematics with estimated wire loads.
+its netlist. The discharge stack's upper gate tied to the boosted node in
+place of VDD failed switch_stress at ff_hot (2.108 V). MODE sampled on every
+clock edge failed logic_bench, and so did ZERO left high into cycle 0, where it
+overlaps SAMPLE.
+
+Every comparator and switch row also holds where the passives cross the
+transistors (ff devices with high passives at 1.62 V and 125 C, and ss devices
+with low passives at 1.98 V and -40 C), in the table Front end at the crossing
+corners, outside CI (@CROSSRUN@). The DAC, the sampling and zeroing switches
+and the bias cell are not drawn, so they are simulated from their schematics
+with estimated wire loads.

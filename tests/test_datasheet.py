@@ -149,3 +149,11 @@ def test_characteristics_hold_the_residue_row_and_the_range(tmp_path):
     text = (tmp_path / "out.rst").read_text()
     assert "   * - model_residue\n     - at most 0.25\n     - 0.21\n     - LSB\n     - ff_hot" in text
     assert text.index("model_residue") < text.index("Gain error (%)")
+
+
+def test_row_without_a_known_source_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text((datasheet.ROOT / "signoff" / "zansar.toml").read_text()
+                      + '\n[[spec]]\nname = "unheard_of"\nfigure = "memory.memory_lsb"\nmax = 1\n')
+    with pytest.raises(datasheet.DatasheetError, match="unheard_of"):
+        datasheet.characteristics(config, CASE_RUN, tmp_path / "out.rst")

@@ -59,18 +59,16 @@ vstart start_src 0 pwl(0 0 {{tstart-period/2}} 0 {{tstart-period/2+1n}} {{vdd}} 
 .meas tran power_uw param='-idd*vdd*1e6'
 .meas tran ref_uw   param='-iref*0.9*1e6'
 
-.control
-set num_threads=1
-run
-linearize {VECTORS}
-set wr_singlescale
-set wr_vecnames
-wrdata conversion.txt {VECTORS}
-* end here, or batch mode runs the analysis again
-quit
-.endc
-.end
-"""
+{control("conversion.txt")}"""
+
+
+def control(table, vectors=VECTORS, measures=()):
+    """The control block of a converter deck: run, any measures, then the
+    vectors written on one time axis to table."""
+    lines = ["set num_threads=1", "run", *measures, f"linearize {vectors}", "set wr_singlescale",
+             "set wr_vecnames", f"wrdata {table} {vectors}", "* end here, or batch mode runs the analysis again",
+             "quit"]
+    return "\n".join([".control", *lines, ".endc", ".end", ""])
 
 
 def measures(log):

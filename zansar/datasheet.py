@@ -66,12 +66,14 @@ def comparator_figures(run, corner):
 # Electrical characteristics
 # ------------------------------------------------------------------------------
 
-TRANSISTORS = "transistors: extracted comparator, routed controller, schematic DAC, switch and bias"
+TRANSISTORS = "transistors: extracted comparator, routed controller, schematic DAC, switches and bias"
+SWITCHES = "schematic switches, DAC and bias, extracted comparator as the load"
 SOURCES = {
-    "kickback_fast": "extracted comparator, schematic DAC and switch",
-    "kickback_quiet": "extracted comparator, schematic DAC and switch",
+    "kickback_fast": "extracted comparator, schematic DAC and switches",
+    "kickback_quiet": "extracted comparator, schematic DAC and switches",
     "dac_ktc": "schematic", "dac_mismatch": "schematic", "dac_settling": "schematic",
-    "switch_ron": "schematic",
+    "switch_ron": SWITCHES, "switch_stress": SWITCHES, "hold_droop": SWITCHES, "switch_sfdr": SWITCHES,
+    "switch_startup": TRANSISTORS, "memory": TRANSISTORS,
     "linearity_fast": TRANSISTORS, "linearity_quiet": TRANSISTORS, "power_fast": TRANSISTORS,
     "model_agreement": "noiseless model against the transistors",
     "model_residue": "noiseless model against the transistors",
@@ -176,6 +178,8 @@ def characteristics(config, run, out):
         limit, figure, where, status = characteristic(row, measured.get(row["name"], []))
         source = SOURCES.get(row["name"], "extracted layout" if row.get("cell") == "comparator"
                              else "routed layout" if row["name"].startswith("flow_") else "")
+        if not source:
+            raise DatasheetError(f"row {row['name']} has no known source netlist")
         where = WHERE.get(row["name"], where)
         name = row["name"] + ("" if status == "met" else f" ({status})")
         lines += [f"   * - {name}", f"     - {limit}", f"     - {figure}", f"     - {row.get('unit', '')}",

@@ -72,19 +72,7 @@ vstart start_src 0 {supply}
 .options klu
 .tran 1n {stop:g} 0 5n
 
-.control
-set num_threads=1
-run
-{chr(10).join(measures)}
-linearize {converter.VECTORS}
-set wr_singlescale
-set wr_vecnames
-wrdata conversion.txt {converter.VECTORS}
-* end here, or batch mode runs the analysis again
-quit
-.endc
-.end
-"""
+{converter.control("conversion.txt", measures=measures)}"""
 
 
 def figures(power_up, steady, gates):

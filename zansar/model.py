@@ -549,22 +549,26 @@ def measure(folder, header, netlist, temp_c=None, modes=("fast", "quiet"), noise
 SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "rtl" / "zansar_model.sv", ROOT / "rtl" / "sar_logic.sv"]
 
 
-def read_codes(path, count):
-    """Codes written by the model bench, one a line; a missing, short or garbled file raises."""
+def read_numbers(path, count, what, parse):
+    """Numbers written by the model bench, one a line; a missing, short or garbled file raises."""
     try:
         words = Path(path).read_text().split()
     except OSError as error:
-        raise ModelError(f"no codes from the model: {error}") from None
+        raise ModelError(f"no {what}s from the model: {error}") from None
     if len(words) != count:
-        raise ModelError(f"{path}: {len(words)} codes for {count} inputs")
+        raise ModelError(f"{path}: {len(words)} {what}s for {count} conversions")
     try:
-        codes = [int(word) for word in words]
+        return [parse(word) for word in words]
     except ValueError:
-        raise ModelError(f"{path}: holds a code that is not a number") from None
+        raise ModelError(f"{path}: holds a {what} that is not a number") from None
+
+
+def read_codes(path, count):
+    """Codes written by the model bench; a code outside 0..1023 raises too."""
+    codes = read_numbers(path, count, "code", int)
     if min(codes) < 0 or max(codes) >= CODES:
         raise ModelError(f"{path}: holds a code outside 0..{CODES - 1}")
     return codes
-
 
 def compile_model(folder, iverilog="iverilog"):
     """Compile the model bench in a folder and return the compiled file."""
@@ -610,21 +614,11 @@ def run_model(folder, executable, inputs, plusargs=(), mode="fast", decisions=No
 
 
 def read_residues(path, count):
-    """Top-plate differences (V) written by the model, one a line; a missing, short or garbled file raises."""
-    try:
-        words = Path(path).read_text().split()
-    except OSError as error:
-        raise ModelError(f"no residues from the model: {error}") from None
-    if len(words) != count:
-        raise ModelError(f"{path}: {len(words)} residues for {count} conversions")
-    try:
-        values = [float(word) for word in words]
-    except ValueError:
-        raise ModelError(f"{path}: holds a residue that is not a number") from None
+    """Top-plate differences (V) written by the model; one that is not finite raises too."""
+    values = read_numbers(path, count, "residue", float)
     if not all(map(math.isfinite, values)):
         raise ModelError(f"{path}: holds a residue that is not finite")
     return values
-
 
 def convert(folder, inputs, plusargs=(), mode="fast"):
     """Codes of the model for a list of differential inputs (V)."""

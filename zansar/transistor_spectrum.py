@@ -72,18 +72,7 @@ vinn   inn       0 sin(0.9 {-half:.9g} {frequency:.12g} 0 0 {degrees:.9g})
 .options klu
 .tran {step:g} {stop:g} 0 {largest:g}
 
-.control
-set num_threads=1
-run
-linearize {VECTORS}
-set wr_singlescale
-set wr_vecnames
-wrdata conversions.txt {VECTORS}
-* end here, or batch mode runs the analysis again
-quit
-.endc
-.end
-"""
+{converter.control("conversions.txt", VECTORS)}"""
 
 
 # ------------------------------------------------------------------------------

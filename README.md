@@ -1,8 +1,35 @@
 # zansar
 
-zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeeping channel of a power-management chip. It converts a 1.8 V peak-to-peak differential input around 0.9 V at 1 MS/s in fast mode and at 250 kS/s in quiet mode, where its dual-tail comparator integrates longer for less noise. The input is sampled on the top plates of a split binary MIM capacitor DAC through transmission gates, and a synchronous controller resolves one bit per clock cycle.
+zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeeping channel of a power-management chip, converting a 1.8 V peak-to-peak differential input at 1 MS/s in fast mode and 250 kS/s in quiet mode. The results of its last sign-off run are listed in the table below, each with its limit, its worst figure over the corners, that corner and the netlist it was simulated on. All come from `bash .ci/run` with an empty HOME on a clean clone of commit 66e1c35 (SIGNOFF PASS for both configurations, 27.6 minutes on 8 cores), except the last two lines, which are make targets outside CI named in section 2.
 
-The datasheet, `doc/datasheet.rst`, describes the macro for its users: pins, timing, every row of the specification with its figure, corner, source and run, and the main curves.
+| Row | Limit | Worst figure | Corner | Netlist |
+|---|---|---|---|---|
+| noise_quiet, comparator noise in quiet mode (estimate from .noise) | at most 0.5 mV rms | 0.359 mV rms | ff_hot | extracted comparator |
+| delay_fast, delay_quiet, at 1 mV | at most 5 ns, 20 ns | 4.33 ns, 17.13 ns | ss_cold, ss_hot | extracted comparator |
+| t0_fast, t0_quiet, t0 over its equation | 0.7 to 1.3 | 0.786 to 1.057, 0.949 to 1.032 | | extracted comparator |
+| offset_fast, offset_quiet, untrimmed | at most 5 mV sigma | 3.08 mV, 3.07 mV | tt, 40 samples | extracted comparator |
+| kickback_fast, kickback_quiet | at most 1 mV | 0.445 mV, 0.188 mV | ff_hot | extracted comparator, schematic DAC and switches |
+| linearity_fast, eight DC codes from their line | at most 3 LSB | 0.69 LSB | ss_hot | transistors |
+| linearity_quiet | at most 3 LSB | 0.52 LSB | tt | transistors |
+| power_fast, analog plus logic | at most 100 uW | 90.1 uW | tt | transistors |
+| sndr_quiet, mean of eight seed pairs | at least 57 dB | 59.10 dB | ff_hot | model |
+| model_agreement, noiseless model against transistor codes | at most 1 LSB | 1 LSB | ss_hot | model and transistors |
+| model_residue, top-plate difference before the last decision | at most 0.25 LSB | 0.030 LSB | ss_cold | model and transistors |
+| switch_ron | at most 4 kOhm | 2.46 kOhm | ss_hot | schematic switch |
+| switch_stress, largest device voltage | at most 2.08 V | 2.057 V | ff_hot | schematic switches |
+| switch_sfdr, held samples near Nyquist | at least 72 dB | 77.1 dB | ss_hot | schematic switches and DAC |
+| hold_droop, over a quiet-mode conversion | at most 0.1 LSB | 0.013 LSB | ss_hot | schematic switches |
+| switch_startup, first gate drive after power-up over settled | at least 0.95 | 0.9989 | ff_hot | transistors |
+| memory, 0.1 V after full scale against 0.1 V from reset | at most 1 LSB | 0 LSB | every corner | transistors |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and routed netlist |
+| flow slack, setup and hold, slow and fast views | at least 0 ns | 0.51, 0.15, 1.48, 0.11 ns | | routed controller |
+| flow_routed, violations | 0 | 0 | | routed controller |
+| sndr_quiet_stretch (stretch) | at least 59 dB | 59.10 dB, met | ff_hot | model |
+| noise_quiet_stretch (stretch) | at most 0.35 mV rms | 0.359 mV rms, missed | ff_hot | model |
+| transistor spectrum, 64 samples in fast mode (`make spectrum`) | none | @SPECTRUM@ | tt | transistors |
+| front end at the crossing corners (`make crossings`) | the rows' | @CROSSINGS@ | crossings | as above |
+
+The datasheet, `doc/datasheet.rst`, describes the macro for its users: pins, timing, every row with its figure, corner, source and run, and the main curves.
 
 ## 1. Design
 
@@ -11,22 +38,40 @@ The signal path and the controls between the blocks are shown below.
 ```
  VINP ─┐
  VINN ─┴─► sample_switch ─► TOPP, TOPN ─► comparator ─► DOUT ─► sar_logic ─► D[9:0], READY
-                 ▲               ▲            ▲   ▲                 │  ▲
-                 │              dac          bias  │                 │  └── CLK, START, MODE, RST_N
-                 │             ▲   ▲          ▲    │                 │
-                 │             │  VREF      IBIAS  │                 │
-                 └── SAMPLE ───┴─ CTLP, CTLN ──────┴── STROBE, FAST ─┘
+                 ▲               ▲  ▲         ▲   ▲                 │  ▲
+                 │    zero_switch┘ dac       bias  │                 │  └── CLK, START, MODE, RST_N
+                 │          ▲     ▲   ▲       ▲    │                 │
+                 │          │     │  VREF   IBIAS  │                 │
+                 └─ SAMPLE ─┴ ZERO┴─ CTLP, CTLN ───┴── STROBE, FAST ─┘
 ```
+Each input is sampled through a bootstrapped standard-threshold NMOS switch, `cells/sample_switch.spice`. In hold a 24 um by 24 um MIM boot capacitor is charged to VDD while a two-device stack, its upper gate at VDD, holds the switch's gate at VSS. While SAMPLE is high the capacitor sits between the input and the gate through a PMOS whose n-well rides on the boosted node, so the gate stays 0.93 VDD or more above the input, and the on-resistance and channel charge barely follow it. A 190 kOhm poly resistor in the gate feed slows the gate's rising edge to 3 ns or more, and no device sees more than 2.08 V at any corner. A zeroing switch, `cells/zero_switch.spice`, returns both top plates to VREF in cycles 14 and 15, while idle and in reset, and the controller samples only in cycles 0 to 3. So every sample starts from VREF, the switch's gate-drain voltage stays within its rating, the boot capacitors charge while RST_N is low, and no sample remembers the previous one.
 
 The comparator has a static preamplifier on the top plates, a low-threshold NMOS pair with PMOS current-source loads and poly resistors to VREF (gain 4.7 to 6.8), so that no device whose source moves with the strobe hangs on a plate. It drives a StrongARM latch with two tails at the common source of its input pair: a clocked switch whose current follows the input common mode, and a mirror of the bias current that STROBE and FAST switch, off in quiet mode. Only the outputs are reset, the outputs carry explicit MIM loads, and a NAND SR latch holds each decision through the reset phase. The comparator is drawn by `layout/comparator.py` (3,520 um2, both input pairs in two-by-two common centroid with dummies and guard rings), and every comparator figure comes from its extraction.
 
-The controller, `rtl/sar_logic.sv`, is synthesised by Yosys and placed, clock-tree synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`). The converter runs simulate the routed netlist, without its fill and tap cells, so what converts on transistors is what is routed.
+The controller, `rtl/sar_logic.sv`, drives SAMPLE, ZERO, STROBE, FAST and the DAC lines from flip-flops on the rising clock edge. It is synthesised by Yosys and placed, clock-tree synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`). The converter runs simulate the routed netlist, without its fill and tap cells, so what converts on transistors is what is routed.
 
-The real-number model, `rtl/zansar_model.sv`, carries the front end as its equations: sampled kT/C, the DAC's unit counts and MIM mismatch, the gain, offset and bow of the switch, DAC and comparator together, and the comparator's offset, noise and delay in each mode, with a random decision when the overdrive is too small to resolve in the half period. It drives the same sar_logic RTL. `zansar/model.py` takes every parameter from block simulations at the corner being judged, on the netlists that the sign-off simulates, the extracted comparator included, and runs the model in Icarus.
+The real-number model, `rtl/zansar_model.sv`, carries the front end as its equations: sampled kT/C, the DAC's unit counts and MIM mismatch, the gain, offset and bow of the switches, DAC and comparator together, measured on plates zeroed before every sample as in the converter, and the comparator's offset, noise and delay in each mode, with a random decision when the overdrive is too small to resolve in the half period. It drives the same sar_logic RTL. `zansar/model.py` takes every parameter from block simulations at the corner being judged, on the netlists that the sign-off simulates, the extracted comparator included, and runs the model in Icarus. Its quiet-mode SNDR is the mean of eight fixed pairs of mismatch and noise seeds, and the model_residue row checks it below one LSB: the noiseless model replays each transistor code's first nine decisions and its top-plate difference before the last decision is held against the transistors' to 0.25 LSB.
 
 ## 2. Results
 
-Every row of the specification is met, and `signoff/pending` is empty. The figures, with their limits, corners and sources, are in the datasheet, section 5, and all come from one run: `bash .ci/run` with an empty HOME on a clean clone of commit cee233d, on 2026-12-25, which ended in SIGNOFF PASS for both configurations and took 19.7 minutes of wall time (135 CPU minutes) on 8 cores. The commits after it change only documents. The same run of commits 3850f9a and 2d88e4c, before the converter, the model and the datasheet script shared one ngspice runner and one reader of printed figures, gave the same figures in 19.0 and 19.8 minutes. The worst figures are a quiet-mode comparator noise of 0.359 mV rms at ff_hot (extracted layout, estimate from .noise, against 0.5 mV), a fast-mode delay of 4.33 ns at ss_cold (against 5 ns), a fit of 0.73 LSB at ff_hot and a supply power of 88.1 uW at tt on transistors with the routed controller (against 3 LSB and 100 uW), and a model SNDR in quiet mode of 59.03 dB at ss_cold (against 57 dB). The noiseless model gives exactly the transistor codes at three corners and differs by one code at ff_hot (model_agreement, at most 1 LSB). The logic bench and the reset test found no failure and no unknown output, and the routed controller has positive setup and hold slack at both Liberty views and no routing violation. The stretch row on the model's comparator noise, 0.35 mV, is missed at ff_hot by 2.6% (0.359 mV). A stretch row gates nothing, and this one is printed as missed in every run. The stretch row on SNDR, 59 dB, is met by 0.03 dB at ss_cold. The DAC, the sampling switch and the bias cell are not drawn, so their figures come from schematics. The design review's findings and the runs that answer them are in the design review of zansar.
+Every row of the specification that is built is met. The figures of the table above, with the codes, the model's parameters and the switch's figures at every corner, are in the datasheet, section 5, and come from one run: `bash .ci/run` with an empty HOME on a clean clone of commit 66e1c35, on 2026-12-26, which ended in SIGNOFF PASS for both configurations and took 27.6 minutes of wall time (183 CPU minutes) on 8 cores, close to the 30 minutes that CI aims at. @FINALRUN@
+
+The bootstrapped switch and the zeroing changed the converter's figures. The gain fell from 1.021 to 1.037 to 1.013 to 1.019, so the codes no longer clip inside +-0.88 V at any corner (datasheet, section 5). The model's quiet-mode SNDR is now the mean of eight seed pairs: 60.42 dB at tt, 60.72 dB at ss_hot, 60.52 dB at ss_cold and 59.10 dB at ff_hot. The first build gave 59.03 dB at ss_cold with one pair. With the gate drive nearly constant over the input, the front end's bow has a smaller third-order part (the model's SFDR at tt rose from 64.3 dB to 70.3 dB), and the first pair's SNDR rose by 1.2 to 1.5 dB at tt, ss_hot and ss_cold. At ff_hot it stayed at 59.3 dB, where the comparator's noise (0.359 mV rms) and kT/C (0.053 mV) set it, so ff_hot is now the worst corner. There the mean meets the 59 dB stretch row by 0.10 dB, and three of the eight pairs fall below it. The comparator noise stretch row (0.35 mV) is still missed at ff_hot by 2.7%. A stretch row gates nothing, and both are printed in every run.
+
+The model_residue row was checked on the adc_fast runs of the run above, by running the noiseless model again from the same block runs with its measured bow scaled by 0 and by 2, in a script outside the project. The table below lists model_lsb and residue_lsb for each.
+
+| Corner | Bow as measured | Bow scaled by 0 | Bow scaled by 2 |
+|---|---|---|---|
+| tt | 0 LSB, 0.028 LSB | 1 LSB, 0.264 LSB | 0 LSB, 0.254 LSB |
+| ss_hot | 1 LSB, 0.021 LSB | 1 LSB, 0.149 LSB | 1 LSB, 0.156 LSB |
+| ss_cold | 0 LSB, 0.030 LSB | 1 LSB, 0.262 LSB | 1 LSB, 0.251 LSB |
+| ff_hot | 0 LSB, 0.014 LSB | 0 LSB, 0.231 LSB | 0 LSB, 0.217 LSB |
+
+model_agreement catches neither change at any corner. model_residue catches both at tt and ss_cold, by 0.001 to 0.014 LSB, and neither at ss_hot or ff_hot, so a run with either error fails, but only just. The bow is now 0.33 to 0.55 mV, close to the row's 0.25 LSB (0.44 mV), and at the eight converter inputs it is smaller still, so the row cannot see a bow error much smaller than the whole bow.
+
+@SPECTRUMTEXT@
+
+The start-up offset calibration, and the drawing of the DAC, the switches, the bias cell and the whole macro, are not built yet, and stand in `signoff/pending`. The DAC, the sampling and zeroing switches and the bias cell are simulated from their schematics. The design review's findings, DR14 and DR18 of the bootstrapped switch among them, and the runs that answer them are in the design review of zansar.
 
 ## 3. Running it
 
@@ -44,7 +89,7 @@ make test
 make convert
 ```
 
-`bash .ci/run` installs the tools' packages, builds everything, runs the tests and then both sign-offs: `signoff run signoff/comparator.toml` judges the drawn comparator alone (DRC, LVS, extraction, its noise row and its planted layout fault), and `signoff run signoff/zansar.toml` every row of the converter, the model, the logic bench and the flow, with its planted faults. The other targets are kept out of CI. `make datasheet` redraws the datasheet's curves and its table of characteristics from the output of the last sign-off run. `make plots` draws the comparator's delay against overdrive and its layout picture. `make crossings` runs every comparator bench where the passives cross the transistors and writes the table Comparator at the crossing corners. `make burst` runs the eight conversions back to back in one deck, about 20 minutes at tt. `make spectrum` converts 64 samples of a coherent -0.5 dBFS sine in fast mode at tt on transistors, as eight decks of eight back-to-back conversions that run side by side, prints SNDR, SFDR and ENOB, and draws `doc/transistor_spectrum.png` beside the noiseless model's spectrum of the same record. The layout script runs under the Python that has KLayout's module, `$PYTHON_EXE`.
+`bash .ci/run` installs the tools' packages, builds everything, runs the tests and then both sign-offs: `signoff run signoff/comparator.toml` judges the drawn comparator alone (DRC, LVS, extraction, its noise row and its planted layout fault), and `signoff run signoff/zansar.toml` every row of the switches, the converter, the model, the logic bench and the flow, with its planted faults. The other targets are kept out of CI. `make datasheet` redraws the datasheet's curves and its table of characteristics from the output of the last sign-off run. `make plots` draws the comparator's delay against overdrive and its layout picture. `make crossings` runs every comparator and switch bench where the passives cross the transistors and writes the table Front end at the crossing corners. `make burst` runs the eight conversions back to back in one deck, about 20 minutes at tt. `make spectrum` converts 64 samples of a coherent -0.5 dBFS sine in fast mode at tt on transistors, as eight decks of eight back-to-back conversions that run side by side, prints SNDR, SFDR and ENOB, and draws `doc/transistor_spectrum.png` beside the noiseless model's spectrum of the same record. The layout script runs under the Python that has KLayout's module, `$PYTHON_EXE`.
 
 ## 4. Repository
 
@@ -58,7 +103,7 @@ The repository is laid out by view, as the table below shows.
 | flow/ | the Yosys synthesis script, and the OpenROAD flow's configuration, constraints, hooks, run script and timing report |
 | layout/ | the klayout.db script that draws the comparator, and the script that pictures it |
 | tb/ | the cocotb bench with its SAR reference, the Icarus reset test, and the older controller testbench |
-| zansar/ | Python code for the converter runs, the model, the logic and flow benches, code capture, fit, spectra, the crossing table and the datasheet curves |
+| zansar/ | Python code for the converter runs, the power-up and memory runs, the switch's SFDR, the transistor spectrum, the model, the logic and flow benches, code capture, fit, spectra, the crossing table and the datasheet curves |
 | tests/ | pytest tests, test inputs under tests/cases/, and planted faults under tests/faults/ |
 | signoff/ | the sign-off configurations, the copied limits, and `pending` |
 | doc/ | the datasheet, the design review table, the notes on design failures, the crossing table and PNG plots |
