@@ -279,6 +279,26 @@ meas tran held_end find plates at=16.5u
 let droop_lsb = abs(held_end - held_start) / (1.8 / 1024)
 echo "held_start = $&held_start"
 echo "droop_lsb = $&droop_lsb"
+* ------------------------------------------------------------------------------
+* Zeroing
+* ------------------------------------------------------------------------------
+
+* Largest distance of a plate from VREF 1 ns before each sample that follows
+* cycles 14 and 15
+let zero_mv = 0
+let slot = 1
+while slot < 13
+  let when = 1u + slot * 1u - 1n
+  let plate_p = 1e3
+  let plate_n = 1e3
+  let reference = -1e3
+  meas tran plate_p find v(topp) at=$&when
+  meas tran plate_n find v(topn) at=$&when
+  meas tran reference find v(vref) at=$&when
+  let zero_mv = max(zero_mv, max(abs(plate_p - reference), abs(plate_n - reference)) * 1000)
+  let slot = slot + 1
+end
+echo "zero_mv = $&zero_mv"
 .endc
 
 .end

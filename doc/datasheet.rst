@@ -57,8 +57,9 @@ The blocks are listed in the table below.
        24 um by 24 um MIM boot capacitor, one a side
      - schematic
    * - zero_switch
-     - low-threshold transmission gate from each top plate to VREF, on
-       while ZERO is high
+     - transmission gate from each top plate to VREF (low-threshold NMOS,
+       standard PMOS) and a low-threshold NMOS from plate to plate, on while
+       ZERO is high
      - schematic
    * - dac
      - 512 units of 2 um by 2 um a side, bits 8 to 1 split in two halves,
@@ -492,10 +493,8 @@ back. Its code is held against 0.1 V converted from reset.
      - 0 (570)
 
 The stress row has 23 mV of margin at ff_hot, the switch's weakest corner.
-In ``signoff sim`` runs of the switch bench, outside the run of this section,
-the zeroing switch returned the plates to within 36 mV of VREF at ss_cold in
-cycles 14 and 15, and to within 1 mV at tt and ff_hot (zero switch
-design-failure note).
+The switch bench also prints how far the plates are from VREF after cycles 14
+and 15 (zero_mv, no row).
 
 The controller's rows come from commands that no analog corner bears on. The
 cocotb bench drives the model with an ideal front end around the sar_logic
@@ -521,8 +520,13 @@ net.
 6. Typical performance curves
 -----------------------------
 
-The first three curves below are drawn by ``make datasheet``
-(zansar/datasheet.py) from the output of the run of section 5. The delay
+The model's spectrum, the codes and the comparator's modes below are drawn
+by ``make datasheet`` (zansar/datasheet.py) from the output of the run of
+section 5. The transistor spectrum is drawn by ``make spectrum``, outside CI.
+On 64 samples it gives an SNDR of 60.40 dB, an SFDR of 68.4 dB (largest spur
+in bin 23) and an ENOB of 9.74 bits, against 60.76 dB, 68.7 dB and 9.80 bits
+for the noiseless model on the same record, so the transistors lose 0.36 dB
+to what the model leaves out. The run took 16.3 minutes on 8 cores. The delay
 against overdrive and the layout picture are drawn by ``make plots``, outside
 CI, from an earlier run on the same layout script.
 
@@ -530,6 +534,14 @@ CI, from an earlier run on the same layout script.
 
    Spectrum of the model in quiet mode at ss_cold, the corner of the lowest
    SNDR, -0.5 dBFS input, 1,024 samples with no window. Model.
+
+.. figure:: transistor_spectrum.png
+
+   Spectrum of 64 back-to-back conversions of a -0.5 dBFS sine in bin 29, fast
+   mode at tt, no window, from ``make spectrum`` on commit cb5aa67 (eight decks
+   of eight conversions, each from its own reset), beside the noiseless model's
+   codes for the same record. Transistors: extracted comparator, routed
+   controller, schematic DAC, switches and bias.
 
 .. figure:: transistor_codes.png
 

@@ -167,9 +167,9 @@ from the sign-off run named in section 2 unless another run is named.
        the plate follows: 2.46 V at ff_hot after a full-scale step, against
        the 1.98 V rating.
      - serious
-     - The zeroing switch (low-threshold transmission gates, 2 um) returns
-       both plates to VREF in cycles 14 and 15 and while idle, so a sample
-       starts at most 0.45 V from its input. The boosted gate is fed through
+     - The zeroing switch returns both plates to VREF in cycles 14 and 15
+       and while idle, so a sample starts about 0.45 V from its input at
+       most. The boosted gate is fed through
        a 190 kOhm poly resistor, which sets its rising edge at 3 ns or
        slower. The discharge stack's upper device is low threshold with a
        keeper on the stack node, and every device is checked against one

@@ -14,7 +14,8 @@ CONFIG = crossings.ROOT / "signoff" / "crossings.toml"
 
 def test_every_judged_row_has_a_line():
     text = crossings.table(CASE.read_text(), CONFIG)
-    for name in ("noise_quiet", "delay_fast", "t0_fast", "kickback_fast", "preamp_gain"):
+    for name in ("noise_quiet", "delay_fast", "t0_fast", "kickback_fast", "preamp_gain", "switch_stress",
+                 "hold_droop", "switch_sfdr"):
         assert f"| {name} |" in text
 
 
@@ -36,3 +37,8 @@ def test_missing_figure_fails():
 def test_garbled_log_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.table("row t0_fast, met\nt0 ff_high: ratio_fast=oops\n", CONFIG)
+
+
+def test_range_of_a_multi_valued_measure_is_left_out():
+    values, _ = crossings.figures("switch ff_high: inp_at=0.445..1.345, ron_kohm=1.7344, zero_mv=0.0011\n")
+    assert values == {("switch.ron_kohm", "ff_high"): 1.7344, ("switch.zero_mv", "ff_high"): 0.0011}

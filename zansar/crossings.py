@@ -25,6 +25,7 @@ EXTRA = [
     ("noise.gbw_over_band", "preamplifier gain-bandwidth over the quiet noise band", ""),
     ("switch.rise_ns", "sampling switch gate's rising edge, 10% to 90%", "ns"),
     ("switch.vgs_ratio", "sampling switch gate drive over VDD while sampling", ""),
+    ("switch.zero_mv", "largest distance of a plate from VREF after zeroing", "mV"),
 ]
 
 

@@ -16,3 +16,6 @@ low-threshold devices (nfet_01v8_lvt 2 um by 0.15 um, pfet_01v8_lvt 2 um by
 start of the next sample at ss_cold, 11 mV at ss_hot and under 1 mV at tt and
 ff_hot, and a hold droop of at most 0.014 LSB (ss_hot), from the PMOS, which
 is only 0.27 V beyond its source there.
+
+The low-threshold PMOS later proved to leak at the ff_high crossing, and the
+zero switch was changed again (zero switch leakage design-failure note).
