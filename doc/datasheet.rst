@@ -178,11 +178,11 @@ A START during a conversion is ignored. An input beyond full scale gives code
 -----------------------------
 
 All figures come from one run, ``bash .ci/run`` with an empty HOME on a clean
-clone of commit 66e1c35, on 2026-12-26, whose last steps are ``signoff run
+clone of commit f54e548, on 2026-12-26, whose last steps are ``signoff run
 signoff/comparator.toml`` (SIGNOFF PASS) and ``signoff run
-signoff/zansar.toml`` (SIGNOFF PASS). The run took 27.6 minutes of wall time
-and 183 minutes of CPU time on 8 cores. The commits after it are named in
-section 7 with the run that checked them.
+signoff/zansar.toml`` (SIGNOFF PASS). The run took 29.2 minutes of wall time
+and 194 minutes of CPU time on 8 cores. The commits after it change only the
+documents.
 
 The corners are listed in the table below. The kit's high passives go with
 the slow corners and its low passives with the fast one.
@@ -252,31 +252,32 @@ SNDR of each corner is listed in the table below.
      - ss_cold
      - ff_hot
    * - mean of the eight seed pairs
-     - 60.42
-     - 60.72
-     - 60.52
-     - 59.10
+     - 60.19
+     - 60.79
+     - 60.65
+     - 59.07
    * - least and greatest pair
-     - 60.11, 60.94
-     - 60.47, 60.89
-     - 60.38, 60.76
-     - 58.82, 59.29
+     - 59.87, 60.56
+     - 60.56, 61.10
+     - 60.25, 61.02
+     - 58.75, 59.41
    * - SFDR of the first pair
-     - 70.3
-     - 72.0
-     - 69.5
-     - 69.8
+     - 70.6
+     - 72.1
+     - 70.1
+     - 69.9
 
 The worst corner is ff_hot, where the mean meets the 59 dB stretch row by
-0.10 dB and three of the eight pairs fall below it. The first build, with
-transmission gates, gave 59.03 dB at ss_cold with the first pair alone. The
-bootstrapped switch holds its gate drive nearly constant over the input, so
-the front end's bow, which the model takes from the front-end run, has a
-smaller third-order part: at tt the model's SFDR rose from 64.3 dB to
-70.3 dB, and the first pair's SNDR rose by 1.2 to 1.5 dB at tt, ss_hot and
-ss_cold. At ff_hot the first pair gives 59.29 dB, as before (59.30 dB), since
-the comparator's quiet-mode noise of 0.359 mV rms and kT/C of 0.053 mV, not the
-bow, set the SNDR there. The code-domain signal is 0.34 to 0.40 dB above the
+0.07 dB, and some of the eight pairs fall below it (the least gives
+58.75 dB). The first build, with transmission gates, gave 59.03 dB at ss_cold
+with the first pair alone. The bootstrapped switch holds its gate drive nearly
+constant over the input, so the front end's bow, which the model takes from
+the front-end run, has a smaller third-order part: at tt the model's SFDR rose
+from 64.3 dB to 70.6 dB, and the first pair's SNDR rose by 1.1 to 1.7 dB at
+tt, ss_hot and ss_cold. At ff_hot the first pair gives 59.11 dB, within
+0.2 dB of the 59.30 dB before, since the comparator's quiet-mode noise of 0.359 mV rms and
+kT/C of 0.053 mV, not the bow, set the SNDR there. The code-domain signal is
+0.11 to 0.18 dB above the
 input's -0.5 dBFS, because the converter's gain is above 1. The comparator
 noise that the model carries in quiet mode is 0.359 mV rms at ff_hot, which
 meets the 0.5 mV row but misses the 0.35 mV stretch row by 2.7%. A stretch
@@ -296,13 +297,13 @@ The model's parameters at each corner are listed in the table below.
    * - top-plate capacitance a side (pF)
      - 4.83
      - 5.85
-     - 5.85
-     - 3.94
+     - 5.86
+     - 3.95
    * - top-plate parasitic a side, besides the units (fF)
-     - 95
-     - 93
-     - 99
-     - 91
+     - 102
+     - 100
+     - 106
+     - 97
    * - sampled kT/C, differential (mV rms)
      - 0.041
      - 0.043
@@ -314,13 +315,13 @@ The model's parameters at each corner are listed in the table below.
      - 1.0000
      - 0.9999
    * - front-end gain near the common mode
-     - 0.9948
-     - 0.9970
+     - 0.9949
+     - 0.9971
      - 0.9948
      - 0.9956
    * - largest bow of the held input from its line (mV)
-     - 0.55
-     - 0.33
+     - 0.54
+     - 0.32
      - 0.54
      - 0.49
    * - unit capacitor mismatch sigma (%)
@@ -353,14 +354,13 @@ The eight DC inputs of the linearity rows give the codes below on transistors,
 with the extracted comparator and the routed controller, in fast mode at every
 corner and in quiet mode at tt. The noiseless model (kT/C, noise and mismatch
 off, since the transistor runs carry no mismatch draw) gives the same codes at
-tt, ss_cold and ff_hot, and 312 in place of 311 for the -347 mV input at
-ss_hot, so model_lsb is 0, 1, 0 and 0. Codes cannot show a model error below
+every corner, so model_lsb is 0. Codes cannot show a model error below
 one LSB, so the model_residue row compares analog levels as well. For each
 input, the differential top-plate voltage just before the last decision
 (STROBE rising in cycle 13) is read from the transistor run, and the
 noiseless model replays the first nine decisions of the transistor code and
 gives its own top-plate difference at the same strobe. The row holds the
-largest difference to 0.25 LSB, and the run gave at most 0.030 LSB (0.05 mV).
+largest difference to 0.25 LSB, and the run gave at most 0.034 LSB (0.06 mV).
 The gain is the fitted slope against the ideal 1,024 codes over 1.8 V. Supply
 power is analog plus logic, with IBIAS drawn from VDD, and the reference's own
 charge is listed apart. The reference figure is the net of the DAC's charge
@@ -380,37 +380,37 @@ mode.
      - Reference (uW)
      - Model residue (LSB)
    * - tt
-     - 444, 979, 177, 712, 44, 579, 846, 311
-     - 0.52
-     - 1.015
-     - 90.1
-     - 0.14
-     - 0.028
-   * - ss_hot
-     - 445, 978, 178, 712, 45, 579, 845, 311
-     - 0.69
-     - 1.013
-     - 83.4
-     - 0.69
-     - 0.021
-   * - ss_cold
-     - 445, 978, 178, 712, 45, 579, 845, 312
+     - 444, 980, 177, 712, 43, 579, 846, 311
      - 0.43
+     - 1.016
+     - 90.2
+     - 0.14
+     - 0.025
+   * - ss_hot
+     - 445, 979, 178, 712, 44, 579, 846, 311
+     - 0.48
+     - 1.015
+     - 83.3
+     - 0.68
+     - 0.023
+   * - ss_cold
+     - 444, 978, 178, 712, 45, 579, 845, 311
+     - 0.66
      - 1.013
      - 73.3
-     - 1.09
-     - 0.030
+     - 1.10
+     - 0.034
    * - ff_hot
-     - 444, 981, 176, 713, 42, 579, 847, 310
-     - 0.34
-     - 1.019
-     - 119.2
+     - 444, 982, 175, 713, 41, 579, 848, 310
+     - 0.13
+     - 1.021
+     - 119.4
      - -0.57
-     - 0.014
+     - 0.016
    * - tt, quiet mode
-     - 444, 979, 177, 712, 44, 579, 846, 311
-     - 0.52
-     - 1.015
+     - 444, 980, 177, 712, 43, 579, 846, 311
+     - 0.43
+     - 1.016
      - 64.9
      - -0.11
      - not judged
@@ -451,10 +451,10 @@ back. Its code is held against 0.1 V converted from reset.
      - 1.38
    * - stress (V), switch_stress
      - 2.08
-     - 1.958
-     - 1.892
      - 1.999
-     - 2.057
+     - 1.932
+     - 1.971
+     - 2.058
    * - gate rising edge, 10% to 90% (ns)
      - 3 or more
      - 4.22
@@ -462,37 +462,44 @@ back. Its code is held against 0.1 V converted from reset.
      - 5.84
      - 3.44
    * - gate drive over VDD while sampling
-     -
+     - 
      - 0.976
      - 0.973
      - 0.987
      - 0.935
+   * - plates from VREF after zeroing (mV)
+     - 
+     - 0.0004
+     - 1.53
+     - 75
+     - 0.0006
    * - droop over a quiet conversion (LSB), hold_droop
      - 0.1
-     - 0.0008
-     - 0.0135
-     - 0.0006
-     - 0.0011
+     - 0.0010
+     - 0.0007
+     - 0.0009
+     - 0.0015
    * - SFDR of the held samples (dB), switch_sfdr
      - 72
-     - 83.6
-     - 77.1
-     - 81.2
-     - 85.6
+     - 83.1
+     - 77.2
+     - 80.7
+     - 85.7
    * - first gate drive over its settled value, switch_startup
      - 0.95
      - 0.9998
      - 0.9994
-     - 1.0000
-     - 0.9989
+     - 0.9999
+     - 0.9990
    * - 0.1 V after +0.9 V, against 0.1 V from reset (LSB), memory
      - 1
      - 0 (570)
-     - 0 (569)
+     - 0 (570)
      - 0 (569)
      - 0 (570)
 
-The stress row has 23 mV of margin at ff_hot, the switch's weakest corner.
+The stress row has 22 mV of margin at ff_hot, the switch's weakest corner of
+the four, and 3 mV at the ss_low crossing (section 7).
 The switch bench also prints how far the plates are from VREF after cycles 14
 and 15 (zero_mv, no row).
 
@@ -579,6 +586,10 @@ overlaps SAMPLE.
 Every comparator and switch row also holds where the passives cross the
 transistors (ff devices with high passives at 1.62 V and 125 C, and ss devices
 with low passives at 1.98 V and -40 C), in the table Front end at the crossing
-corners, outside CI (@CROSSRUN@). The DAC, the sampling and zeroing switches
+corners, outside CI (``make crossings`` on the circuits and benches of commit
+f54e548). There the switch's stress is 2.077 V at ss_low, 3 mV inside its row,
+and the hold droop 0.0013 LSB. An earlier zero switch with low-threshold PMOS
+leaked 0.96 LSB away in the hold at ff_high, and was changed (zero switch
+leakage design-failure note). The DAC, the sampling and zeroing switches
 and the bias cell are not drawn, so they are simulated from their schematics
 with estimated wire loads.

@@ -61,20 +61,20 @@ from the sign-off run named in section 2 unless another run is named.
      - The bit-8 pull-up is a 10 um by 0.35 um low-threshold PMOS with its
        n-well on VREF, and the others scale by weight.
      - dac_settling at every corner (see R1) and linearity_fast at ss_cold:
-       0.0044 LSB left at ss_cold, and a fit of 0.43 LSB there
+       0.0039 LSB left at ss_cold, and a fit of 0.66 LSB there
    * - DR6
      - The top-plate parasitics shrink every DAC step, so a model with an
        exact gain misses the transistor codes by 2 to 5 LSB at the ends.
      - serious
-     - The model takes the sampling gain, the top-plate parasitic (91 to
-       99 fF a side), the offset and the bow of the switches, DAC and
+     - The model takes the sampling gain, the top-plate parasitic (97 to
+       106 fF a side), the offset and the bow of the switches, DAC and
        comparator together from a front-end transient at the same corner,
        with 17 sampled inputs, none of them a converter input (model
        front-end bow design-failure note).
      - model_agreement at every corner: the noiseless model gives exactly the
-       transistor codes at tt, ss_cold and ff_hot, and one code apart at
-       ss_hot (model_lsb 0, 1, 0 and 0, against 1 LSB); the converter runs
-       give a gain of 1.013 to 1.019. Below one LSB, model_residue (R3)
+       transistor codes at every corner (model_lsb 0, against 1 LSB); the
+       converter runs
+       give a gain of 1.013 to 1.021. Below one LSB, model_residue (R3)
    * - DR7
      - An eight-conversion run of the whole converter with the controller as
        transistors may not fit the CI time.
@@ -83,7 +83,7 @@ from the sign-off run named in section 2 unless another run is named.
        the converter bench runs each conversion from reset in its own
        single-thread ngspice run, two at a time a corner.
      - The back-to-back deck and the split bench agree within one code
-       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes. With the model, the logic bench, the flow and the routed controller in the converter runs, the CI run on a clean clone of commit cee233d took 19.7 minutes and 135 CPU minutes. With the bootstrapped switch, the switch benches, the power-up and memory runs and eight seed pairs in the model bench, the CI run on a clean clone of commit 66e1c35 took 27.6 minutes and 183 CPU minutes, close to the 30-minute aim.
+       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes. With the model, the logic bench, the flow and the routed controller in the converter runs, the CI run on a clean clone of commit cee233d took 19.7 minutes and 135 CPU minutes. With the bootstrapped switch, the switch benches, the power-up and memory runs and eight seed pairs in the model bench, the CI run on a clean clone of commit 66e1c35 took 27.6 minutes and 183 CPU minutes, and with the zero switch of commit f54e548 29.2 minutes and 194 CPU minutes, just inside the 30-minute aim.
    * - DR8
      - At 90% of full scale the end of a decision drives one input device into
        triode, and about 2 mV reaches the top plates.
@@ -106,7 +106,7 @@ from the sign-off run named in section 2 unless another run is named.
        that replaced it holds its gate about 0.93 VDD or more above the
        input, so a 0.75 um by 0.15 um standard-threshold device is enough.
        The converter bench steps the input before every sample.
-     - switch_ron at every corner and linearity_fast at ss_cold: 2.46 kOhm at ss_hot, the worst corner, and 1.51 kOhm at ss_cold, where the fit is 0.43 LSB
+     - switch_ron at every corner and linearity_fast at ss_cold: 2.46 kOhm at ss_hot, the worst corner, and 1.51 kOhm at ss_cold, where the fit is 0.66 LSB
    * - DR10
      - With diode-connected PMOS loads the preamplifier's outputs, which are
        the dual-tail gates, sit at VDD less a PMOS \|Vgs\| and move by about
@@ -176,7 +176,7 @@ from the sign-off run named in section 2 unless another run is named.
        limit, 2.08 V, at every corner (switch discharge-stack design-failure
        note).
      - switch_stress at every corner, with a full-scale step between samples
-       and the gate's 10-90% rise time printed beside it: 1.958 V at tt, 1.892 V at ss_hot, 1.999 V at ss_cold and 2.057 V at ff_hot, with rising edges of 4.22, 5.88, 5.84 and 3.44 ns
+       and the gate's 10-90% rise time printed beside it: 1.999 V at tt, 1.932 V at ss_hot, 1.971 V at ss_cold and 2.058 V at ff_hot, with rising edges of 4.22, 5.88, 5.84 and 3.44 ns. At the crossings (``make crossings``) 2.077 V at ss_low
    * - DR18
      - The first controller reset with SAMPLE high, so after power-up the
        first sample is taken before the boot capacitor has ever been charged,
@@ -188,7 +188,7 @@ from the sign-off run named in section 2 unless another run is named.
      - switch_startup, run with VDD rising from 0 in 100 ns with every
        capacitor empty, RST_N released a quarter period later and START held,
        so the first conversion starts on the first edge that can accept it:
-       the first gate drive over its settled value is 0.9998 at tt, 0.9994 at ss_hot, 1.0000 at ss_cold and 0.9989 at ff_hot, against 0.95, and the first code is 1023 for +0.9 V at every corner. The logic bench checks SAMPLE low and ZERO high in reset and
+       the first gate drive over its settled value is 0.9998 at tt, 0.9994 at ss_hot, 0.9999 at ss_cold and 0.9990 at ff_hot, against 0.95, and the first code is 1023 for +0.9 V at every corner. The logic bench checks SAMPLE low and ZERO high in reset and
        idle at every half period (test reset_and_idle_in_hold)
    * - R2
      - A sample after a full-scale input may keep some of it, which a
@@ -196,7 +196,7 @@ from the sign-off run named in section 2 unless another run is named.
      - serious
      - The zeroing of DR14 returns both plates to VREF before every sample.
      - memory: 0.1 V converted right after +0.9 V against 0.1 V converted
-       from reset, 0 LSB at every corner (570, 569, 569 and 570 both ways at tt, ss_hot, ss_cold and ff_hot)
+       from reset, 0 LSB at every corner (570, 570, 569 and 570 both ways at tt, ss_hot, ss_cold and ff_hot)
    * - R3
      - A noiseless model that matches the transistor codes within 1 LSB can
        still carry a wrong bow, because codes do not show errors below one
@@ -205,12 +205,12 @@ from the sign-off run named in section 2 unless another run is named.
      - serious
      - The model_residue row compares the top-plate difference just before
        the last decision, on the transistors' own DAC pattern, to 0.25 LSB.
-     - model_residue at every corner: 0.028 LSB at tt, 0.021 at ss_hot, 0.030 at ss_cold and 0.014 at ff_hot. With the model's bow scaled
+     - model_residue at every corner: 0.025 LSB at tt, 0.023 at ss_hot, 0.034 at ss_cold and 0.016 at ff_hot. With the model's bow scaled
        by 0 or by 2, model_agreement stays within 1 LSB at every corner,
-       while residue_lsb reaches 0.264 and 0.254 at tt and 0.262 and 0.251 at
-       ss_cold, which fail, and 0.149 to 0.231 at ss_hot and ff_hot, which
-       pass. So a wrong bow of its whole size fails a run, only just (bow
-       scaling check, in the README)
+       while residue_lsb reaches 0.264 (no bow) at tt and 0.261 (no bow) and
+       0.2502 (doubled bow) at ss_cold, which fail, and 0.150 to 0.249
+       elsewhere, which pass. So a wrong bow of its whole size fails a run,
+       only just (bow scaling check, in the README)
    * - R1
      - Weak pull-ups at ss_cold leave 9 mV of the bit-8 step at the strobe. The
        eight linearity inputs stay at least 96 mV from decisions 2 and 3, so
@@ -219,7 +219,7 @@ from the sign-off run named in section 2 unless another run is named.
      - The dac bench switches the bit-8 step through the real drivers from
        kit buffers and measures what is left at the strobe edge, 31.25 ns
        later, against the 0.25 LSB budget.
-     - dac_settling at every corner: 0.0003 to 0.0044 LSB, worst at ss_cold
+     - dac_settling at every corner: 0.0003 to 0.0039 LSB, worst at ss_cold
 
 2. Runs
 -------
@@ -235,17 +235,21 @@ run, and the others are named in the findings.
      - Figures
    * - ``signoff run signoff/comparator.toml`` and ``signoff run
        signoff/zansar.toml`` in ``.ci/run``, on a clean clone of commit
-       66e1c35, whose circuits, benches and configuration are those of the
-       commit that carries this table but for the transistor spectrum's deck
+       f54e548, whose circuits, benches and configuration are those of the
+       commit that carries this table
      - every row's figure at tt, ss_hot, ss_cold and ff_hot, the comparator's
        from its extraction, the converter codes, gain and power, the model's
        parameters and the switch's figures (listed in the datasheet), the
        figures that the t0, delay, noise and switch benches print beside
-       their rows, and the 27.6 minutes of DR7
+       their rows, and the 29.2 minutes of DR7
    * - the noiseless model run again by a script outside the project, from
        the block runs of that run's adc_fast bench at each corner, with the
        measured bow scaled by 0 and by 2
      - the bow scaling check of R3
+   * - ``make crossings`` on commit 66e1c35 and on the circuits and benches
+       of commit f54e548
+     - the hold droop of 0.96 LSB at ff_high that changed the zero switch,
+       and the stress at ss_low of DR14
    * - ``signoff sim`` of the switch, switch_sfdr and kickback benches on
        copies of the switch cells, as named in each switch design-failure
        note

@@ -45,11 +45,12 @@ comparator. The table below lists the result.
 The doubled bow is caught by 0.03 LSB only. The other corners were not run
 with a scaled bow.
 
-With the bootstrapped switch and the zeroing, the bow fell to 0.33 to
-0.55 mV, and the same check, made on the adc_fast runs of the sign-off run of
-commit 66e1c35 by running the noiseless model again with the bow scaled,
-gave residue_lsb 0.264 and 0.254 at tt, 0.262 and 0.251 at ss_cold, 0.149 and
-0.156 at ss_hot, and 0.231 and 0.217 at ff_hot, for no bow and a doubled one.
-So either error still fails a run, at tt and ss_cold, but by less than
-0.015 LSB, and the row cannot see a bow error much smaller than the whole
-bow. It is left at the 0.25 LSB that it was given.
+With the bootstrapped switch and the zeroing, the bow fell to 0.32 to
+0.54 mV. The same check, made on the adc_fast runs of the sign-off run of
+commit f54e548 by running the noiseless model again with the bow scaled,
+gave residue_lsb 0.264 and 0.249 at tt, 0.261 and 0.2502 at ss_cold, 0.150
+and 0.162 at ss_hot, and 0.230 and 0.218 at ff_hot, for no bow and a doubled
+one, while model_lsb stayed at 1 or below. So either error still fails a run,
+at ss_cold and for no bow also at tt, but by 0.01 LSB or less, and the row
+cannot see a bow error much smaller than the whole bow. It is left at the
+0.25 LSB that it was given.

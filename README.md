@@ -1,6 +1,6 @@
 # zansar
 
-zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeeping channel of a power-management chip, converting a 1.8 V peak-to-peak differential input at 1 MS/s in fast mode and 250 kS/s in quiet mode. The results of its last sign-off run are listed in the table below, each with its limit, its worst figure over the corners, that corner and the netlist it was simulated on. All come from `bash .ci/run` with an empty HOME on a clean clone of commit 66e1c35 (SIGNOFF PASS for both configurations, 27.6 minutes on 8 cores), except the last two lines, which are make targets outside CI named in section 2.
+zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeeping channel of a power-management chip, converting a 1.8 V peak-to-peak differential input at 1 MS/s in fast mode and 250 kS/s in quiet mode. The results of its last sign-off run are listed in the table below, each with its limit, its worst figure over the corners, that corner and the netlist it was simulated on. All come from `bash .ci/run` with an empty HOME on a clean clone of commit f54e548 (SIGNOFF PASS for both configurations, 29.2 minutes on 8 cores), except the last two lines, which are make targets outside CI named in section 2.
 
 | Row | Limit | Worst figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -8,26 +8,26 @@ zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeepin
 | delay_fast, delay_quiet, at 1 mV | at most 5 ns, 20 ns | 4.33 ns, 17.13 ns | ss_cold, ss_hot | extracted comparator |
 | t0_fast, t0_quiet, t0 over its equation | 0.7 to 1.3 | 0.786 to 1.057, 0.949 to 1.032 | | extracted comparator |
 | offset_fast, offset_quiet, untrimmed | at most 5 mV sigma | 3.08 mV, 3.07 mV | tt, 40 samples | extracted comparator |
-| kickback_fast, kickback_quiet | at most 1 mV | 0.445 mV, 0.188 mV | ff_hot | extracted comparator, schematic DAC and switches |
-| linearity_fast, eight DC codes from their line | at most 3 LSB | 0.69 LSB | ss_hot | transistors |
-| linearity_quiet | at most 3 LSB | 0.52 LSB | tt | transistors |
-| power_fast, analog plus logic | at most 100 uW | 90.1 uW | tt | transistors |
-| sndr_quiet, mean of eight seed pairs | at least 57 dB | 59.10 dB | ff_hot | model |
-| model_agreement, noiseless model against transistor codes | at most 1 LSB | 1 LSB | ss_hot | model and transistors |
-| model_residue, top-plate difference before the last decision | at most 0.25 LSB | 0.030 LSB | ss_cold | model and transistors |
+| kickback_fast, kickback_quiet | at most 1 mV | 0.443 mV, 0.188 mV | ff_hot | extracted comparator, schematic DAC and switches |
+| linearity_fast, eight DC codes from their line | at most 3 LSB | 0.66 LSB | ss_cold | transistors |
+| linearity_quiet | at most 3 LSB | 0.43 LSB | tt | transistors |
+| power_fast, analog plus logic | at most 100 uW | 90.2 uW | tt | transistors |
+| sndr_quiet, mean of eight seed pairs | at least 57 dB | 59.07 dB | ff_hot | model |
+| model_agreement, noiseless model against transistor codes | at most 1 LSB | 0 LSB | every corner | model and transistors |
+| model_residue, top-plate difference before the last decision | at most 0.25 LSB | 0.034 LSB | ss_cold | model and transistors |
 | switch_ron | at most 4 kOhm | 2.46 kOhm | ss_hot | schematic switch |
-| switch_stress, largest device voltage | at most 2.08 V | 2.057 V | ff_hot | schematic switches |
-| switch_sfdr, held samples near Nyquist | at least 72 dB | 77.1 dB | ss_hot | schematic switches and DAC |
-| hold_droop, over a quiet-mode conversion | at most 0.1 LSB | 0.013 LSB | ss_hot | schematic switches |
-| switch_startup, first gate drive after power-up over settled | at least 0.95 | 0.9989 | ff_hot | transistors |
+| switch_stress, largest device voltage | at most 2.08 V | 2.058 V | ff_hot | schematic switches |
+| switch_sfdr, held samples near Nyquist | at least 72 dB | 77.2 dB | ss_hot | schematic switches and DAC |
+| hold_droop, over a quiet-mode conversion | at most 0.1 LSB | 0.0015 LSB | ff_hot | schematic switches |
+| switch_startup, first gate drive after power-up over settled | at least 0.95 | 0.9990 | ff_hot | transistors |
 | memory, 0.1 V after full scale against 0.1 V from reset | at most 1 LSB | 0 LSB | every corner | transistors |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and routed netlist |
 | flow slack, setup and hold, slow and fast views | at least 0 ns | 0.51, 0.15, 1.48, 0.11 ns | | routed controller |
 | flow_routed, violations | 0 | 0 | | routed controller |
-| sndr_quiet_stretch (stretch) | at least 59 dB | 59.10 dB, met | ff_hot | model |
+| sndr_quiet_stretch (stretch) | at least 59 dB | 59.07 dB, met | ff_hot | model |
 | noise_quiet_stretch (stretch) | at most 0.35 mV rms | 0.359 mV rms, missed | ff_hot | model |
 | transistor spectrum, 64 samples in fast mode (`make spectrum`) | none | SNDR 60.40 dB, SFDR 68.4 dB, ENOB 9.74 | tt | transistors |
-| front end at the crossing corners (`make crossings`) | the rows' | @CROSSINGS@ | crossings | as above |
+| front end at the crossing corners (`make crossings`) | the rows' | every comparator and switch row met; stress 2.077 V | ss_low | as above |
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: pins, timing, every row with its figure, corner, source and run, and the main curves.
 
@@ -54,20 +54,20 @@ The real-number model, `rtl/zansar_model.sv`, carries the front end as its equat
 
 ## 2. Results
 
-Every row of the specification that is built is met. The figures of the table above, with the codes, the model's parameters and the switch's figures at every corner, are in the datasheet, section 5, and come from one run: `bash .ci/run` with an empty HOME on a clean clone of commit 66e1c35, on 2026-12-26, which ended in SIGNOFF PASS for both configurations and took 27.6 minutes of wall time (183 CPU minutes) on 8 cores, close to the 30 minutes that CI aims at. @FINALRUN@
+Every row of the specification that is built is met. The figures of the table above, with the codes, the model's parameters and the switch's figures at every corner, are in the datasheet, section 5, and come from one run: `bash .ci/run` with an empty HOME on a clean clone of commit f54e548, on 2026-12-26, which ended in SIGNOFF PASS for both configurations and took 29.2 minutes of wall time (194 CPU minutes) on 8 cores, just inside the 30 minutes that CI aims at. The commits after it change only documents. The same run of commit 66e1c35, whose zero switch had low-threshold PMOS, passed in 27.6 minutes; that zero switch was changed after `make crossings` showed it leaking (datasheet, section 7).
 
-The bootstrapped switch and the zeroing changed the converter's figures. The gain fell from 1.021 to 1.037 to 1.013 to 1.019, so the codes no longer clip inside +-0.88 V at any corner (datasheet, section 5). The model's quiet-mode SNDR is now the mean of eight seed pairs: 60.42 dB at tt, 60.72 dB at ss_hot, 60.52 dB at ss_cold and 59.10 dB at ff_hot. The first build gave 59.03 dB at ss_cold with one pair. With the gate drive nearly constant over the input, the front end's bow has a smaller third-order part (the model's SFDR at tt rose from 64.3 dB to 70.3 dB), and the first pair's SNDR rose by 1.2 to 1.5 dB at tt, ss_hot and ss_cold. At ff_hot it stayed at 59.3 dB, where the comparator's noise (0.359 mV rms) and kT/C (0.053 mV) set it, so ff_hot is now the worst corner. There the mean meets the 59 dB stretch row by 0.10 dB, and three of the eight pairs fall below it. The comparator noise stretch row (0.35 mV) is still missed at ff_hot by 2.7%. A stretch row gates nothing, and both are printed in every run.
+The bootstrapped switch and the zeroing changed the converter's figures. The gain, 1.021 to 1.037 in the first build, is now 1.013 to 1.021, so the fitted codes stay inside 0 to 1023 up to +-0.880 V at every corner (datasheet, section 5). The model's quiet-mode SNDR is now the mean of eight seed pairs: 60.19 dB at tt, 60.79 dB at ss_hot, 60.65 dB at ss_cold and 59.07 dB at ff_hot. The first build gave 59.03 dB at ss_cold with one pair. With the gate drive nearly constant over the input, the front end's bow has a smaller third-order part (the model's SFDR at tt rose from 64.3 dB to 70.6 dB), and the first pair's SNDR rose by 1.1 to 1.7 dB at tt, ss_hot and ss_cold. At ff_hot it stayed within 0.2 dB of its 59.30 dB, because the comparator's noise (0.359 mV rms) and kT/C (0.053 mV) set it there, so ff_hot is now the worst corner. There the mean meets the 59 dB stretch row by 0.07 dB, and the least of the eight pairs gives 58.75 dB. The comparator noise stretch row (0.35 mV) is still missed at ff_hot by 2.7%. A stretch row gates nothing, and both are printed in every run.
 
 The model_residue row was checked on the adc_fast runs of the run above, by running the noiseless model again from the same block runs with its measured bow scaled by 0 and by 2, in a script outside the project. The table below lists model_lsb and residue_lsb for each.
 
 | Corner | Bow as measured | Bow scaled by 0 | Bow scaled by 2 |
 |---|---|---|---|
-| tt | 0 LSB, 0.028 LSB | 1 LSB, 0.264 LSB | 0 LSB, 0.254 LSB |
-| ss_hot | 1 LSB, 0.021 LSB | 1 LSB, 0.149 LSB | 1 LSB, 0.156 LSB |
-| ss_cold | 0 LSB, 0.030 LSB | 1 LSB, 0.262 LSB | 1 LSB, 0.251 LSB |
-| ff_hot | 0 LSB, 0.014 LSB | 0 LSB, 0.231 LSB | 0 LSB, 0.217 LSB |
+| tt | 0 LSB, 0.025 LSB | 1 LSB, 0.264 LSB | 1 LSB, 0.249 LSB |
+| ss_hot | 0 LSB, 0.023 LSB | 0 LSB, 0.150 LSB | 1 LSB, 0.162 LSB |
+| ss_cold | 0 LSB, 0.034 LSB | 1 LSB, 0.261 LSB | 0 LSB, 0.2502 LSB |
+| ff_hot | 0 LSB, 0.016 LSB | 0 LSB, 0.230 LSB | 1 LSB, 0.218 LSB |
 
-model_agreement catches neither change at any corner. model_residue catches both at tt and ss_cold, by 0.001 to 0.014 LSB, and neither at ss_hot or ff_hot, so a run with either error fails, but only just. The bow is now 0.33 to 0.55 mV, close to the row's 0.25 LSB (0.44 mV), and at the eight converter inputs it is smaller still, so the row cannot see a bow error much smaller than the whole bow.
+model_agreement catches neither change at any corner. model_residue catches the missing bow at tt and ss_cold, by about 0.01 LSB, and the doubled bow only at ss_cold, by 0.0002 LSB. So a run with either error fails, but only just, and a smaller error of the bow would pass. The bow is now 0.32 to 0.54 mV, close to the row's 0.25 LSB (0.44 mV), and at the eight converter inputs it is smaller still, so the row cannot see a bow error much smaller than the whole bow.
 
 `make spectrum` on commit cb5aa67, whose circuits and benches are those of the run above, converted 64 samples of a -0.5 dBFS sine in bin 29 back to back in fast mode at tt, as eight decks of eight conversions side by side, in 16.3 minutes on 8 cores. It gave an SNDR of 60.40 dB, an SFDR of 68.4 dB and an ENOB of 9.74 bits on transistors, against 60.76 dB, 68.7 dB and 9.80 bits for the noiseless model on the same record. The datasheet shows both spectra.
 
