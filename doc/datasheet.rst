@@ -530,10 +530,10 @@ net.
 The model's spectrum, the codes and the comparator's modes below are drawn
 by ``make datasheet`` (zansar/datasheet.py) from the output of the run of
 section 5. The transistor spectrum is drawn by ``make spectrum``, outside CI.
-On 64 samples it gives an SNDR of 60.40 dB, an SFDR of 68.4 dB (largest spur
-in bin 23) and an ENOB of 9.74 bits, against 60.76 dB, 68.7 dB and 9.80 bits
-for the noiseless model on the same record, so the transistors lose 0.36 dB
-to what the model leaves out. The run took 16.3 minutes on 8 cores. The delay
+On 64 samples it gives an SNDR of 60.67 dB, an SFDR of 68.4 dB (largest spur
+in bin 17) and an ENOB of 9.79 bits, against 61.09 dB, 67.7 dB and 9.85 bits
+for the noiseless model on the same record, so the transistors lose 0.42 dB
+to what the model leaves out. The run took 18.3 minutes on 8 cores. The delay
 against overdrive and the layout picture are drawn by ``make plots``, outside
 CI, from an earlier run on the same layout script.
 
@@ -545,7 +545,7 @@ CI, from an earlier run on the same layout script.
 .. figure:: transistor_spectrum.png
 
    Spectrum of 64 back-to-back conversions of a -0.5 dBFS sine in bin 29, fast
-   mode at tt, no window, from ``make spectrum`` on commit cb5aa67 (eight decks
+   mode at tt, no window, from ``make spectrum`` on commit 92fba67 (eight decks
    of eight conversions, each from its own reset), beside the noiseless model's
    codes for the same record. Transistors: extracted comparator, routed
    controller, schematic DAC, switches and bias.

@@ -26,7 +26,7 @@ zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeepin
 | flow_routed, violations | 0 | 0 | | routed controller |
 | sndr_quiet_stretch (stretch) | at least 59 dB | 59.07 dB, met | ff_hot | model |
 | noise_quiet_stretch (stretch) | at most 0.35 mV rms | 0.359 mV rms, missed | ff_hot | model |
-| transistor spectrum, 64 samples in fast mode (`make spectrum`) | none | SNDR 60.40 dB, SFDR 68.4 dB, ENOB 9.74 | tt | transistors |
+| transistor spectrum, 64 samples in fast mode (`make spectrum`) | none | SNDR 60.67 dB, SFDR 68.4 dB, ENOB 9.79 | tt | transistors |
 | front end at the crossing corners (`make crossings`) | the rows' | every comparator and switch row met; stress 2.077 V | ss_low | as above |
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: pins, timing, every row with its figure, corner, source and run, and the main curves.
@@ -69,7 +69,7 @@ The model_residue row was checked on the adc_fast runs of the run above, by runn
 
 model_agreement catches neither change at any corner. model_residue catches the missing bow at tt and ss_cold, by about 0.01 LSB, and the doubled bow only at ss_cold, by 0.0002 LSB. So a run with either error fails, but only just, and a smaller error of the bow would pass. The bow is now 0.32 to 0.54 mV, close to the row's 0.25 LSB (0.44 mV), and at the eight converter inputs it is smaller still, so the row cannot see a bow error much smaller than the whole bow.
 
-`make spectrum` on commit cb5aa67, whose circuits and benches are those of the run above, converted 64 samples of a -0.5 dBFS sine in bin 29 back to back in fast mode at tt, as eight decks of eight conversions side by side, in 16.3 minutes on 8 cores. It gave an SNDR of 60.40 dB, an SFDR of 68.4 dB and an ENOB of 9.74 bits on transistors, against 60.76 dB, 68.7 dB and 9.80 bits for the noiseless model on the same record. The datasheet shows both spectra.
+`make spectrum` on commit 92fba67, whose circuits and benches are those of the run above, converted 64 samples of a -0.5 dBFS sine in bin 29 back to back in fast mode at tt, as eight decks of eight conversions side by side, in 18.3 minutes on 8 cores. It gave an SNDR of 60.67 dB, an SFDR of 68.4 dB and an ENOB of 9.79 bits on transistors, against 61.09 dB, 67.7 dB and 9.85 bits for the noiseless model on the same record. The datasheet shows both spectra.
 
 The start-up offset calibration, and the drawing of the DAC, the switches, the bias cell and the whole macro, are not built yet, and stand in `signoff/pending`. The DAC, the sampling and zeroing switches and the bias cell are simulated from their schematics. The design review's findings, DR14 and DR18 of the bootstrapped switch among them, and the runs that answer them are in the design review of zansar.
 
