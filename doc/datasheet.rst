@@ -93,7 +93,10 @@ The macro's pins are listed in the table below.
      - 1.62 V to 1.98 V
    * - VINP, VINN
      - analog in
-     - 0.9 V common mode, 1.8 V peak-to-peak differential full scale
+     - 0.9 V common mode, 1.8 V peak-to-peak differential full scale. Drive
+       from a low-impedance source. The top plates settle from VREF in the
+       four sampling cycles, so a higher source impedance gives a gain error.
+       The figures of section 5 are for 1 kOhm with 2 pF on each pin.
    * - VREF
      - analog in
      - 0.9 V reference, high rail of the DAC drivers
@@ -499,7 +502,7 @@ back. Its code is held against 0.1 V converted from reset.
      - 0 (570)
 
 The stress row has 22 mV of margin at ff_hot, the switch's weakest corner of
-the four, and 3 mV at the ss_low crossing (section 7).
+the four. It fails at the ss_low crossing (section 7).
 The switch bench also prints how far the plates are from VREF after cycles 14
 and 15 (zero_mv, no row).
 
@@ -583,12 +586,15 @@ place of VDD failed switch_stress at ff_hot (2.108 V). MODE sampled on every
 clock edge failed logic_bench, and so did ZERO left high into cycle 0, where it
 overlaps SAMPLE.
 
-Every comparator and switch row also holds where the passives cross the
-transistors (ff devices with high passives at 1.62 V and 125 C, and ss devices
-with low passives at 1.98 V and -40 C), in the table Front end at the crossing
-corners, outside CI (``make crossings`` on the circuits and benches of commit
-f54e548). There the switch's stress is 2.077 V at ss_low, 3 mV inside its row,
-and the hold droop 0.0013 LSB. An earlier zero switch with low-threshold PMOS
+Every comparator row and every switch row but one also holds where the
+passives cross the transistors (ff devices with high passives at 1.62 V and
+125 C, and ss devices with low passives at 1.98 V and -40 C), in the table
+Front end at the crossing corners, outside CI (``make crossings`` on the
+circuits and benches of commit f54e548). switch_stress fails at ss_low, where
+the discharge stack's upper device exceeds 2.08 V for about 0.2 ns as SAMPLE
+falls. The switch bench's largest time step of 0.5 ns is longer than that
+peak, so its own figure there is too low. The case is listed in
+signoff/pending. The hold droop at ss_low is 0.0013 LSB. An earlier zero switch with low-threshold PMOS
 leaked 0.96 LSB away in the hold at ff_high, and was changed (zero switch
 leakage design-failure note). The DAC, the sampling and zeroing switches
 and the bias cell are not drawn, so they are simulated from their schematics

@@ -176,7 +176,7 @@ from the sign-off run named in section 2 unless another run is named.
        limit, 2.08 V, at every corner (switch discharge-stack design-failure
        note).
      - switch_stress at every corner, with a full-scale step between samples
-       and the gate's 10-90% rise time printed beside it: 1.999 V at tt, 1.932 V at ss_hot, 1.971 V at ss_cold and 2.058 V at ff_hot, with rising edges of 4.22, 5.88, 5.84 and 3.44 ns. At the crossings (``make crossings``) 2.077 V at ss_low
+       and the gate's 10-90% rise time printed beside it: 1.999 V at tt, 1.932 V at ss_hot, 1.971 V at ss_cold and 2.058 V at ff_hot, with rising edges of 4.22, 5.88, 5.84 and 3.44 ns. It fails at the ss_low crossing, where the stack's upper device exceeds 2.08 V for about 0.2 ns as SAMPLE falls (signoff/pending)
    * - DR18
      - The first controller reset with SAMPLE high, so after power-up the
        first sample is taken before the boot capacitor has ever been charged,
@@ -248,8 +248,7 @@ run, and the others are named in the findings.
      - the bow scaling check of R3
    * - ``make crossings`` on commit 66e1c35 and on the circuits and benches
        of commit f54e548
-     - the hold droop of 0.96 LSB at ff_high that changed the zero switch,
-       and the stress at ss_low of DR14
+     - the hold droop of 0.96 LSB at ff_high that changed the zero switch
    * - ``signoff sim`` of the switch, switch_sfdr and kickback benches on
        copies of the switch cells, as named in each switch design-failure
        note

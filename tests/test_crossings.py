@@ -28,6 +28,15 @@ def test_status_follows_the_limits():
     assert line.endswith("| missed |")
 
 
+def test_known_miss_withholds_its_figure():
+    text = crossings.table(CASE.read_text(), CONFIG)
+    line = next(row for row in text.splitlines() if row.startswith("| switch_stress |"))
+    assert line.split(" | ")[2:5] == ["1.809", "fails", "V"]
+    assert line.endswith("| missed |")
+    assert "switch_stress fails at ss_low" in text
+    assert "2.077" not in text
+
+
 def test_missing_figure_fails():
     log = "\n".join(line for line in CASE.read_text().splitlines() if not line.startswith("t0 ss_low"))
     with pytest.raises(crossings.CrossingError):

@@ -5,6 +5,7 @@
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,17 @@ FIGURE = re.compile(r"(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:,|$)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^\w+\s*=\s*failed",
                             re.I | re.M)
+
+
+def spec_rows(config):
+    """Every [[spec]] row of a signoff configuration and of the files it
+    includes, in order."""
+    data = tomllib.loads(Path(config).read_text())
+    included = data.get("include", [])
+    found = []
+    for path in [included] if isinstance(included, str) else included:
+        found += spec_rows(ROOT / path)
+    return found + data.get("spec", [])
 
 
 def run(arguments, log):

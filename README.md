@@ -27,7 +27,7 @@ zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeepin
 | sndr_quiet_stretch (stretch) | at least 59 dB | 59.07 dB, met | ff_hot | model |
 | noise_quiet_stretch (stretch) | at most 0.35 mV rms | 0.359 mV rms, missed | ff_hot | model |
 | transistor spectrum, 64 samples in fast mode (`make spectrum`) | none | SNDR 60.67 dB, SFDR 68.4 dB, ENOB 9.79 | tt | transistors |
-| front end at the crossing corners (`make crossings`) | the rows' | every comparator and switch row met; stress 2.077 V | ss_low | as above |
+| front end at the crossing corners (`make crossings`) | the rows' | every comparator row met, every switch row but switch_stress met; switch_stress fails | ss_low | as above |
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: pins, timing, every row with its figure, corner, source and run, and the main curves.
 

@@ -14,11 +14,13 @@ with low passives at 1.98 V and -40 C (ss_low). Rows with mismatch samples are l
 | kickback_fast | at most 1 | 0.2265 | 0.4192 | mV | met |
 | kickback_quiet | at most 1 | 0.097 | 0.1875 | mV | met |
 | switch_ron | at most 4 | 1.734 | 1.136 | kOhm | met |
-| switch_stress | at most 2.08 | 1.809 | 2.077 | V | met |
+| switch_stress | at most 2.08 | 1.809 | fails | V | missed |
 | hold_droop | at most 0.1 | 0.001081 | 0.001252 | LSB | met |
 | switch_sfdr | at least 72 | 81.25 | 82.52 | dB | met |
 | preamp_gain | at least 4, at most 8 | 6.001 | 5.317 |  | met |
 | preamp_settling | at most 0.1 | 0.001491 | 0.00548 | LSB | met |
+
+switch_stress fails at ss_low, where the discharge stack's upper device exceeds 2.08 V for about 0.2 ns as SAMPLE falls. The switch bench's largest time step, 0.5 ns, is longer than that peak, so its figure there is too low, and the same deck at a 20 ps step gives 2.148 V.
 
 | Figure | ff_high | ss_low | Unit |
 |---|---|---|---|
