@@ -14,7 +14,7 @@ HD_MODELS := $(HD_LIBREF)/verilog/primitives.v $(HD_LIBREF)/verilog/sky130_fd_sc
 
 export PDK_ROOT
 
-.PHONY: all logic dac deps tb test convert burst spectrum crossings plots datasheet signoff clean
+.PHONY: all logic kit dac deps tb test convert burst spectrum crossings plots datasheet signoff clean
 
 all: logic dac build/gds/comparator.gds
 
@@ -22,20 +22,35 @@ all: logic dac build/gds/comparator.gds
 # Controller
 # ------------------------------------------------------------------------------
 
-logic: build/sar_logic.v build/flow/sar_logic.v build/sar_logic.spice
+logic: build/sar_logic.v build/flow/sar_logic.v build/sar_logic.spice kit
 
 build/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl flow/dac_pair.v flow/abc.constr
 	@mkdir -p build
 	TMPDIR=/tmp $(YOSYS) -q -l build/synth.log -c flow/synth.tcl
 
-# The converter runs simulate the routed netlist
-build/sar_logic.spice: build/flow/sar_logic.v rtl/netlist_spice.py
-	$(PYTHON) rtl/netlist_spice.py build/flow/sar_logic.v $(HD_SPICE) $@
+# The converter runs simulate the routed netlist, its nets loaded with their
+# routed wires and its kit cells extracted from their layouts
+build/sar_logic.spice build/kit_cells.toml: build/flow/sar_logic.v build/sar_logic.wires rtl/netlist_spice.py
+	$(PYTHON) rtl/netlist_spice.py build/flow/sar_logic.v $(HD_SPICE) build/sar_logic.spice \
+	    --wires build/sar_logic.wires --kit-cells build/kit_cells.toml
+
+# signoff/kit_cells.toml is committed, because the sign-off reads it, and the
+# sign-off's library must list the same cells
+kit: build/kit_cells.toml
+	cmp build/kit_cells.toml signoff/kit_cells.toml
+	$(PYTHON) rtl/netlist_spice.py build/flow/sar_logic.v $(HD_SPICE) build/sar_logic_check.spice \
+	    --wires build/sar_logic.wires --library signoff/zansar.toml
+
+build/sar_logic.wires: build/flow/sar_logic.v flow/wire_caps.tcl
+	WIRE_LIBERTY=$(HD_LIBREF)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	WIRE_ODB=$(FLOW_RESULTS)/6_final.odb WIRE_SPEF=$(FLOW_RESULTS)/6_final.spef \
+	WIRE_OUT=$@ openroad -exit -no_init -no_splash flow/wire_caps.tcl
 
 # ------------------------------------------------------------------------------
 # Controller through the stock OpenROAD flow
 # ------------------------------------------------------------------------------
 
+FLOW_RESULTS := build/flow/results/sky130hd/sar_logic/base
 FLOW_SOURCES := flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/padding.tcl
 
 .PHONY: flow

@@ -75,6 +75,7 @@ cd0 d0 0 10f
 cready ready 0 10f
 
 .include ../cells/zansar.spice
+.include ../build/sar_logic.spice
 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready)
 .save v(xdut.sample) v(inp) v(inn) i(vdd) i(vref_src)

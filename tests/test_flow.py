@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -132,3 +133,69 @@ def test_garbled_netlist_fails(tmp_path, variant):
     path.write_text(garbled((CASES / "routed_cells.v").read_text())[variant])
     with pytest.raises(ValueError):
         netlist_spice().read_netlist(path)
+
+
+# ------------------------------------------------------------------------------
+# Routed wire capacitance and the kit cells' entries
+# ------------------------------------------------------------------------------
+
+NAMES = {"DOUT": "DOUT", "net1": "n_net1", "SAMPLE": "SAMPLE", "CLK": "CLK", "cycle[0]": "n_cycle_0"}
+WIRES = "# header\nDOUT 1e-15\nnet1 2.5e-15\nSAMPLE 0\nCLK 7e-15\ncycle[0] 3e-15\nVDD 0\nVSS 0\n"
+
+
+def test_wire_capacitance_on_each_net(tmp_path):
+    path = tmp_path / "wires"
+    path.write_text(WIRES)
+    lines = netlist_spice().wire_lines(netlist_spice().read_wires(path), NAMES)
+    assert lines == ["Cw_CLK CLK VSS 7e-15", "Cw_DOUT DOUT VSS 1e-15", "Cw_n_cycle_0 n_cycle_0 VSS 3e-15",
+                     "Cw_n_net1 n_net1 VSS 2.5e-15"]
+
+
+def test_aliased_nets_add_their_wires(tmp_path):
+    path = tmp_path / "wires"
+    path.write_text(WIRES)
+    lines = netlist_spice().wire_lines(netlist_spice().read_wires(path), {**NAMES, "cycle[0]": "n_net1"})
+    assert "Cw_n_net1 n_net1 VSS 5.5e-15" in lines
+
+
+@pytest.mark.parametrize("text", [
+    WIRES.replace("net1 2.5e-15", "net1"),
+    WIRES.replace("net1 2.5e-15", "net1 2.5e-15 x"),
+    WIRES.replace("net1 2.5e-15", "net1 -2.5e-15"),
+    WIRES.replace("net1 2.5e-15", "net1 2.5"),
+    WIRES + "DOUT 1e-15\n",
+    "# header only\n",
+])
+def test_garbled_wires_fail(tmp_path, text):
+    path = tmp_path / "wires"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        netlist_spice().read_wires(path)
+
+
+def test_wire_on_no_net_or_net_without_wire_fails(tmp_path):
+    module = netlist_spice()
+    wires = {"DOUT": 1e-15, "net1": 2e-15, "SAMPLE": 0.0, "CLK": 1e-15, "cycle[0]": 1e-15}
+    with pytest.raises(ValueError, match="not in the netlist"):
+        module.wire_lines({**wires, "net9": 1e-15}, NAMES)
+    with pytest.raises(ValueError, match="no wire capacitance"):
+        module.wire_lines({name: value for name, value in wires.items() if name != "net1"}, NAMES)
+
+
+def test_kit_cell_entries_and_library(tmp_path):
+    module = netlist_spice()
+    cells = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_2"]
+    entries = tomllib.loads(module.kit_cells_toml(cells, "routed.v"))["cell"]
+    assert entries == [{"name": cell, "parasitics": "c", "schematic": ""} for cell in cells]
+
+    config = tmp_path / "config.toml"
+    listed = '["dac", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_2"]'
+    config.write_text(f'[library]\ncells = {listed}\n[[bench]]\nname = "a"\ncell = {listed}\n'
+                      '[[bench]]\nname = "b"\ncell = ["dac"]\n')
+    module.check_library(config, cells)
+    for wrong in (cells[:1], cells + ["sky130_fd_sc_hd__nand2_1"]):
+        with pytest.raises(ValueError, match="library"):
+            module.check_library(config, wrong)
+    config.write_text(f'[library]\ncells = {listed}\n[[bench]]\nname = "a"\ncell = ["dac", "sky130_fd_sc_hd__inv_2"]\n')
+    with pytest.raises(ValueError, match="bench a"):
+        module.check_library(config, cells)

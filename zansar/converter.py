@@ -39,6 +39,7 @@ def deck(mode, index, header, netlist):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/zansar.spice"
+.include "{ROOT}/build/sar_logic.spice"
 .param period={period:g} mode={level} vprev={LEVELS[index - 1]} vnext={LEVELS[index]} tstart={start:g}
 .include "{ROOT}/benches/conversion.inc"
 

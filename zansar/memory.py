@@ -56,6 +56,7 @@ def deck(name, header, netlist):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/zansar.spice"
+.include "{ROOT}/build/sar_logic.spice"
 .param period={PERIOD:g} mode=0
 .include "{ROOT}/benches/conversion.inc"
 

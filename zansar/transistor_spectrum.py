@@ -58,6 +58,7 @@ def deck(index, conversions, header, netlist, count=SAMPLES, cycles=TONE_BIN):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/zansar.spice"
+.include "{ROOT}/build/sar_logic.spice"
 .param period={period:g} mode={level} tstart={start:g}
 .include "{ROOT}/benches/conversion.inc"
 
