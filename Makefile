@@ -24,7 +24,7 @@ all: logic dac build/gds/comparator.gds
 
 logic: build/sar_logic.v build/flow/sar_logic.v build/sar_logic.spice kit
 
-build/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl flow/dac_pair.v flow/abc.constr
+build/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl flow/dac_pair.v flow/clock_gate.v flow/abc.constr
 	@mkdir -p build
 	TMPDIR=/tmp $(YOSYS) -q -l build/synth.log -c flow/synth.tcl
 

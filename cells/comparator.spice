@@ -43,11 +43,13 @@ XMPL1  PAN   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=12 L=2 nf=6
 XMPL2  PAP   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=12 L=2 nf=6
 +      ad=1.74 as=2.32 pd=13.74 ps=18.32
 
-* bias of the loads, two fingers of the loads' size on two of the diode's
-XMPB   PB    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=4 L=2 nf=2
-+      ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMPBN  PB    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2
-+      ad=0.58 as=1.16 pd=4.58 ps=9.16
+* bias of the loads, one finger of the loads' size on one of the diode's
+* 2 uA, the least that keeps every finger alike. PB's noise is common to
+* both loads, so the branch's current does not set the preamplifier's noise.
+XMPB   PB    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBN  PB    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gain and common mode, 2 x 11.7 um of p+ poly to VREF a side, 25 kOhm
 * The load currents cancel the half tails, so the outputs sit near VREF.

@@ -55,11 +55,13 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
 # Clock tree and routing
 # ------------------------------------------------------------------------------
 
-# The tree is built from the smallest clock buffers, without dummy loads. With
-# the stock clkbuf_16 tree the converter drew 105 uW at tt, and 88 uW with
-# this one.
+# The tree is built on CLK alone, from the smallest clock buffers and without
+# dummy loads, because every buffer on it toggles at 16 MHz. It stops at the
+# clock gates, which drive their two to ten flops directly, and does not
+# balance their insertion delay, which had put eight delay buffers on CLK.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-                  -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load \
+                  -no_insertion_delay -clk_nets CLK
 
 # Timing is repaired after the tree by post_cts.tcl, against the reloaded SDC
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -18,8 +18,9 @@ foreach pattern {*probe* *lpflow* *clkdly* *dlygate* *dlymetal* *dlxt* *sdf* *ei
 # ------------------------------------------------------------------------------
 
 read_liberty -lib -ignore_miss_dir $liberty
-read_slang rtl/sar_logic.sv --top sar_logic
+read_slang rtl/sar_logic.sv --top sar_logic --blackboxed-module clock_gate
 hierarchy -check -top sar_logic
+techmap -map flow/clock_gate.v
 synth -top sar_logic -flatten
 opt_clean -purge
 

@@ -823,7 +823,7 @@ def comparator(canvas):
     logic = Row([
         Tap("VSS"),
         mos(N, 24, 1, 12, "PCS", "VBN", "VSS"),
-        mos(N, 4, 1, 2, "PB", "VBN", "VSS"),
+        mos(N, 2, 1, 1, "PB", "VBN", "VSS"),
         Tap("VSS"),
         mos(N, 1.68, 0.15, 1, "SETB", "OBN", "VSS"),
         mos(N, 1.68, 0.15, 1, "RSTB", "OBP", "VSS"),
@@ -833,7 +833,7 @@ def comparator(canvas):
         mos(N, 1.68, 0.15, 1, "SBS", "DOUT", "VSS"),
         mos(N, 0.5, 0.15, 1, "STROBEB", "STROBE", "VSS"),
         Tap("VDD", space=1.2),
-        mos(P, 4, 2, 2, "PB", "PB", "VDD"),
+        mos(P, 2, 2, 1, "PB", "PB", "VDD"),
         mos(P, 3.36, 0.15, 1, "SETB", "OBN", "VDD"),
         mos(P, 3.36, 0.15, 1, "RSTB", "OBP", "VDD"),
         mos(P, 1.68, 0.15, 1, "DOUT", "SETB", "VDD"),

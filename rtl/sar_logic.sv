@@ -22,10 +22,15 @@ module sar_logic (
     // Reset synchroniser
     // -------------------------------------------------------------------------
 
+    // Its clock stops once the release has passed through, and runs again
+    // from the next assertion of RST_N.
     logic [1:0] reset_pipe;
     logic       reset_n;
+    logic       reset_clock;
 
-    always_ff @(posedge CLK or negedge RST_N)
+    clock_gate reset_gate (.CLK, .ENABLE(!reset_pipe[1]), .GCLK(reset_clock));
+
+    always_ff @(posedge reset_clock or negedge RST_N)
         if (!RST_N) reset_pipe <= 2'b00;
         else        reset_pipe <= {reset_pipe[0], 1'b1};
 
@@ -48,7 +53,7 @@ module sar_logic (
         else if (cycle != 4'd15) cycle <= cycle + 4'd1;
 
     // -------------------------------------------------------------------------
-    // Sampling, zeroing, strobe and mode
+    // Sampling, zeroing and strobe
     // -------------------------------------------------------------------------
 
     // Registered one cycle ahead of the cycle they belong to. Whether cycle 15
@@ -63,12 +68,10 @@ module sar_logic (
             SAMPLE        <= 1'b0;
             ZERO          <= 1'b1;
             strobe_enable <= 1'b0;
-            FAST          <= 1'b1;
         end else begin
             SAMPLE        <= accept || cycle <= 4'd2;
             ZERO          <= !accept && cycle >= 4'd13;
             strobe_enable <= cycle >= 4'd3 && cycle <= 4'd12;
-            if (accept) FAST <= !MODE;
         end
 
     // The enable only changes on the rising edge, while CLK already holds the
@@ -80,29 +83,29 @@ module sar_logic (
     // -------------------------------------------------------------------------
 
     // bit_high[k] and bit_low[k] record the decision that switched DAC bit k.
-    // The rising edge that ends cycle 12 - k takes that decision.
+    // The rising edge that ends cycle 12 - k takes that decision, and the
+    // edge that ends cycle 13 clears it. Each pair is clocked only on those
+    // two edges, through its own clock gate, to save the clock power of the
+    // other fourteen.
     logic [8:0] bit_high;
     logic [8:0] bit_low;
-    logic [8:0] pick;
+    logic [8:0] bit_clock;
     logic       clear;
-
-    always_comb
-        for (int k = 0; k <= 8; k++)
-            pick[k] = cycle == 4'(12 - k);
 
     assign clear = cycle == 4'd13;
 
-    always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n) begin
-            bit_high <= '0;
-            bit_low  <= '0;
-        end else begin
-            for (int k = 0; k <= 8; k++)
-                if (pick[k] || clear) begin
-                    bit_high[k] <= DOUT && !clear;
-                    bit_low[k]  <= !DOUT && !clear;
-                end
-        end
+    for (genvar k = 0; k <= 8; k++) begin : bit_pair
+        clock_gate gate (.CLK, .ENABLE(cycle == 4'(12 - k) || clear), .GCLK(bit_clock[k]));
+
+        always_ff @(posedge bit_clock[k] or negedge reset_n)
+            if (!reset_n) begin
+                bit_high[k] <= 1'b0;
+                bit_low[k]  <= 1'b0;
+            end else begin
+                bit_high[k] <= DOUT && !clear;
+                bit_low[k]  <= !DOUT && !clear;
+            end
+    end
 
     // -------------------------------------------------------------------------
     // DAC controls
@@ -122,19 +125,51 @@ module sar_logic (
     end
 
     // -------------------------------------------------------------------------
-    // Result
+    // Result and mode
     // -------------------------------------------------------------------------
 
-    // D0 is still on DOUT when the DAC flags are cleared
-    always_ff @(posedge CLK or negedge reset_n)
+    // D0 is still on DOUT when the DAC flags are cleared. The code register
+    // is clocked on that edge alone, and READY and the mode on that edge and
+    // the one that accepts START, which never coincide.
+    logic result_clock;
+    logic flag_clock;
+
+    clock_gate result_gate (.CLK, .ENABLE(clear), .GCLK(result_clock));
+    clock_gate flag_gate (.CLK, .ENABLE(clear || accept), .GCLK(flag_clock));
+
+    always_ff @(posedge result_clock or negedge reset_n)
+        if (!reset_n) D <= '0;
+        else          D <= {bit_high, DOUT};
+
+    always_ff @(posedge flag_clock or negedge reset_n)
         if (!reset_n) begin
-            D     <= '0;
             READY <= 1'b0;
-        end else if (clear) begin
-            D     <= {bit_high, DOUT};
-            READY <= 1'b1;
-        end else if (accept) begin
-            READY <= 1'b0;
+            FAST  <= 1'b1;
+        end else begin
+            READY <= clear;
+            if (accept) FAST <= !MODE;
         end
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Clock gate
+// -----------------------------------------------------------------------------
+
+// Synthesis maps this to the kit's integrated clock gate (flow/clock_gate.v).
+// The latch is open while CLK is low, so ENABLE is taken just before the
+// rising edge and GCLK cannot glitch.
+module clock_gate (
+    input  logic CLK,
+    input  logic ENABLE,
+    output logic GCLK
+);
+
+    logic enabled;
+
+    always_latch
+        if (!CLK) enabled = ENABLE;
+
+    assign GCLK = CLK && enabled;
 
 endmodule

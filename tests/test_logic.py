@@ -188,7 +188,7 @@ def test_reset_test_counts_an_unreset_register(tmp_path):
     source = (ROOT / "rtl/sar_logic.sv").read_text()
     assert logic.unknown_outputs(logic.run_reset(tmp_path, "rtl", [ROOT / "rtl/sar_logic.sv"])) == 0
     unreset = tmp_path / "sar_logic.sv"
-    unreset.write_text(source.replace("            FAST          <= 1'b1;\n", "", 1))
+    unreset.write_text(source.replace("            FAST  <= 1'b1;\n", "", 1))
     assert unreset.read_text() != source
     assert logic.unknown_outputs(logic.run_reset(tmp_path, "unreset", [unreset])) > 0
 
