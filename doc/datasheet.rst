@@ -73,8 +73,9 @@ The blocks are listed in the table below.
      - extracted layout (C only)
    * - sar_logic
      - SystemVerilog controller, synthesised with Yosys, placed and routed
-       by the OpenROAD flow
-     - routed netlist of kit cells
+       by the OpenROAD flow, with twelve integrated clock gates
+     - routed netlist, kit cells extracted from their layouts, routed wire
+       capacitance on every net
 
 3. Pins
 -------
@@ -181,10 +182,10 @@ A START during a conversion is ignored. An input beyond full scale gives code
 -----------------------------
 
 All figures come from one run, ``bash .ci/run`` with an empty HOME on a clean
-clone of commit f54e548, on 2026-12-26, whose last steps are ``signoff run
+clone of commit 7eb24e5, on 2026-12-26, whose last steps are ``signoff run
 signoff/comparator.toml`` (SIGNOFF PASS) and ``signoff run
-signoff/zansar.toml`` (SIGNOFF PASS). The run took 29.2 minutes of wall time
-and 194 minutes of CPU time on 8 cores. The commits after it change only the
+signoff/zansar.toml`` (SIGNOFF PASS). The run took 59.0 minutes of wall time
+and 409 minutes of CPU time on 8 cores. The commits after it change only the
 documents.
 
 The corners are listed in the table below. The kit's high passives go with
@@ -255,29 +256,29 @@ SNDR of each corner is listed in the table below.
      - ss_cold
      - ff_hot
    * - mean of the eight seed pairs
-     - 60.19
-     - 60.79
-     - 60.65
+     - 60.17
+     - 60.82
+     - 60.64
      - 59.07
    * - least and greatest pair
-     - 59.87, 60.56
-     - 60.56, 61.10
-     - 60.25, 61.02
-     - 58.75, 59.41
+     - 59.86, 60.52
+     - 60.63, 61.12
+     - 60.24, 61.03
+     - 58.70, 59.41
    * - SFDR of the first pair
-     - 70.6
-     - 72.1
-     - 70.1
+     - 70.5
+     - 72.5
+     - 69.9
      - 69.9
 
 The worst corner is ff_hot, where the mean meets the 59 dB stretch row by
 0.07 dB, and some of the eight pairs fall below it (the least gives
-58.75 dB). The first build, with transmission gates, gave 59.03 dB at ss_cold
+58.70 dB). The first build, with transmission gates, gave 59.03 dB at ss_cold
 with the first pair alone. The bootstrapped switch holds its gate drive nearly
 constant over the input, so the front end's bow, which the model takes from
 the front-end run, has a smaller third-order part: at tt the model's SFDR rose
-from 64.3 dB to 70.6 dB, and the first pair's SNDR rose by 1.1 to 1.7 dB at
-tt, ss_hot and ss_cold. At ff_hot the first pair gives 59.11 dB, within
+from 64.3 dB to 70.5 dB, and the first pair's SNDR rose by 1.1 to 1.7 dB at
+tt, ss_hot and ss_cold. At ff_hot the first pair gives 59.13 dB, within
 0.2 dB of the 59.30 dB before, since the comparator's quiet-mode noise of 0.359 mV rms and
 kT/C of 0.053 mV, not the bow, set the SNDR there. The code-domain signal is
 0.11 to 0.18 dB above the
@@ -303,7 +304,7 @@ The model's parameters at each corner are listed in the table below.
      - 5.86
      - 3.95
    * - top-plate parasitic a side, besides the units (fF)
-     - 102
+     - 101
      - 100
      - 106
      - 97
@@ -319,11 +320,11 @@ The model's parameters at each corner are listed in the table below.
      - 0.9999
    * - front-end gain near the common mode
      - 0.9949
-     - 0.9971
+     - 0.9970
      - 0.9948
      - 0.9956
    * - largest bow of the held input from its line (mV)
-     - 0.54
+     - 0.55
      - 0.32
      - 0.54
      - 0.49
@@ -343,15 +344,15 @@ The model's parameters at each corner are listed in the table below.
      - 0.201, 0.094
      - 0.858, 0.359
    * - comparator delay at 1 mV, fast and quiet (ns)
-     - 3.08, 10.87
-     - 4.07, 17.13
-     - 4.33, 14.02
-     - 3.01, 11.93
+     - 3.03, 10.58
+     - 4.03, 16.75
+     - 4.22, 13.58
+     - 2.95, 11.68
    * - regeneration time constant, fast and quiet (ns)
-     - 0.38, 1.48
-     - 0.49, 2.41
-     - 0.55, 1.88
-     - 0.39, 1.68
+     - 0.37, 1.43
+     - 0.48, 2.36
+     - 0.53, 1.81
+     - 0.38, 1.65
 
 The eight DC inputs of the linearity rows give the codes below on transistors,
 with the extracted comparator and the routed controller, in fast mode at every
@@ -363,10 +364,12 @@ input, the differential top-plate voltage just before the last decision
 (STROBE rising in cycle 13) is read from the transistor run, and the
 noiseless model replays the first nine decisions of the transistor code and
 gives its own top-plate difference at the same strobe. The row holds the
-largest difference to 0.25 LSB, and the run gave at most 0.034 LSB (0.06 mV).
+largest difference to 0.25 LSB, and the run gave at most 0.038 LSB (0.07 mV).
 The gain is the fitted slope against the ideal 1,024 codes over 1.8 V. Supply
 power is analog plus logic, with IBIAS drawn from VDD, and the reference's own
-charge is listed apart. The reference figure is the net of the DAC's charge
+charge is listed apart. The controller's kit cells are simulated from their
+extracted layouts, with junction areas and the cells' own wiring, and each of
+its routed nets carries its wire capacitance from the flow's parasitics. The reference figure is the net of the DAC's charge
 and the small current that the preamplifier's poly resistors return into
 VREF, so it goes negative where the DAC draws little, at ff_hot and in quiet
 mode.
@@ -386,36 +389,36 @@ mode.
      - 444, 980, 177, 712, 43, 579, 846, 311
      - 0.43
      - 1.016
-     - 90.2
-     - 0.14
+     - 93.5
+     - 0.13
      - 0.025
    * - ss_hot
      - 445, 979, 178, 712, 44, 579, 846, 311
      - 0.48
      - 1.015
-     - 83.3
+     - 89.4
      - 0.68
-     - 0.023
+     - 0.019
    * - ss_cold
      - 444, 978, 178, 712, 45, 579, 845, 311
      - 0.66
      - 1.013
-     - 73.3
-     - 1.10
-     - 0.034
+     - 76.9
+     - 1.09
+     - 0.038
    * - ff_hot
      - 444, 982, 175, 713, 41, 579, 848, 310
      - 0.13
      - 1.021
-     - 119.4
+     - 123.5
      - -0.57
-     - 0.016
+     - 0.017
    * - tt, quiet mode
      - 444, 980, 177, 712, 43, 579, 846, 311
      - 0.43
      - 1.016
-     - 64.9
-     - -0.11
+     - 63.0
+     - -0.12
      - not judged
 
 The sampling switches and the zeroing switch are judged by their own benches,
@@ -472,7 +475,7 @@ back. Its code is held against 0.1 V converted from reset.
      - 0.935
    * - plates from VREF after zeroing (mV)
      - 
-     - 0.0004
+     - 0.0005
      - 1.53
      - 75
      - 0.0006
@@ -484,15 +487,15 @@ back. Its code is held against 0.1 V converted from reset.
      - 0.0015
    * - SFDR of the held samples (dB), switch_sfdr
      - 72
-     - 83.1
-     - 77.2
-     - 80.7
-     - 85.7
+     - 83.3
+     - 76.8
+     - 79.5
+     - 85.6
    * - first gate drive over its settled value, switch_startup
      - 0.95
      - 0.9998
      - 0.9994
-     - 0.9999
+     - 0.9998
      - 0.9990
    * - 0.1 V after +0.9 V, against 0.1 V from reset (LSB), memory
      - 1
@@ -519,10 +522,12 @@ netlist. A further test holds START through reset, runs three conversions back
 to back, idles 40 cycles in each mode with the input and MODE moving, and
 asserts and releases RST_N while idle. At every check point SAMPLE and ZERO are
 never high together, and SAMPLE rises and ZERO falls once for each accepted
-START. The routed controller has 144 logic cells, with a clock tree of eight
-clkbuf_2. Timed one corner at a time on its own RC extraction with a 5% derate,
-its worst setup slack is 0.51 ns at the slow view (ss_n40C_1v60) and 1.48 ns
-at the fast one (ff_n40C_1v95), and its worst hold slack 0.15 ns and 0.11 ns. The kit has no view at 1.62 V or 1.98 V, so the
+START. The routed controller has 110 logic cells, twelve of them integrated
+clock gates, with a clock tree of three clkbuf_2 on CLK that stops at the
+gates. Timed one corner at a time on its own RC extraction with a 5% derate,
+its worst setup slack is 0.27 ns at the slow view (ss_n40C_1v60) and 1.38 ns
+at the fast one (ff_n40C_1v95), and its worst hold slack 0.37 ns and 0.16 ns.
+The slow setup path is CLK to STROBE, held to 2 ns. The kit has no view at 1.62 V or 1.98 V, so the
 slow view is 20 mV below the lowest supply and the fast one 30 mV below the
 highest. The routed design has no DRC marker, antenna violation or unrouted
 net.
@@ -538,12 +543,13 @@ in bin 17) and an ENOB of 9.79 bits, against 61.09 dB, 67.7 dB and 9.85 bits
 for the noiseless model on the same record, so the transistors lose 0.42 dB
 to what the model leaves out. The run took 18.3 minutes on 8 cores. The delay
 against overdrive and the layout picture are drawn by ``make plots``, outside
-CI, from an earlier run on the same layout script.
+CI, on commit 7eb24e5.
 
 .. figure:: model_spectrum.png
 
-   Spectrum of the model in quiet mode at ss_cold, the corner of the lowest
-   SNDR, -0.5 dBFS input, 1,024 samples with no window. Model.
+   Spectrum of the model in quiet mode at ff_hot, the corner of the lowest
+   SNDR, -0.5 dBFS input, 1,024 samples with no window, first seed pair.
+   Model.
 
 .. figure:: transistor_spectrum.png
 
@@ -551,7 +557,8 @@ CI, from an earlier run on the same layout script.
    mode at tt, no window, from ``make spectrum`` on commit 92fba67 (eight decks
    of eight conversions, each from its own reset), beside the noiseless model's
    codes for the same record. Transistors: extracted comparator, routed
-   controller, schematic DAC, switches and bias.
+   controller on the kit's plain cell netlists and without its clock gates,
+   schematic DAC, switches and bias.
 
 .. figure:: transistor_codes.png
 
@@ -590,7 +597,7 @@ Every comparator row and every switch row but one also holds where the
 passives cross the transistors (ff devices with high passives at 1.62 V and
 125 C, and ss devices with low passives at 1.98 V and -40 C), in the table
 Front end at the crossing corners, outside CI (``make crossings`` on the
-circuits and benches of commit f54e548). switch_stress fails at ss_low, where
+circuits and benches of commit 7eb24e5). switch_stress fails at ss_low, where
 the discharge stack's upper device exceeds 2.08 V for about 0.2 ns as SAMPLE
 falls. The switch bench's largest time step of 0.5 ns is longer than that
 peak, so its own figure there is too low. The case is listed in

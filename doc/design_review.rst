@@ -12,7 +12,7 @@ DR18. Findings DR15 to DR17 belong to the start-up offset calibration, which
 is not built yet, and stand in signoff/pending with it. Each finding below names the failing case, its severity, the fix
 taken, and the row or run that covers it. Comparator figures come from the
 extraction of the drawn comparator, the others from the schematic, and all
-from the sign-off run named in section 2 unless another run is named.
+from the first sign-off run named in section 2 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ from the sign-off run named in section 2 unless another run is named.
        the converter bench runs each conversion from reset in its own
        single-thread ngspice run, two at a time a corner.
      - The back-to-back deck and the split bench agree within one code
-       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes. With the model, the logic bench, the flow and the routed controller in the converter runs, the CI run on a clean clone of commit cee233d took 19.7 minutes and 135 CPU minutes. With the bootstrapped switch, the switch benches, the power-up and memory runs and eight seed pairs in the model bench, the CI run on a clean clone of commit 66e1c35 took 27.6 minutes and 183 CPU minutes, and with the zero switch of commit f54e548 29.2 minutes and 194 CPU minutes, just inside the 30-minute aim.
+       (converter bench design-failure note). On the machine of the first measurement the split bench took 5.5 minutes at tt with four runs at a time, and the whole CI run 19 minutes on 8 cores. On a slower machine the CI run on a clean clone of commit 2a3c4e4 took 41 minutes, above the 30-minute aim; a looser tolerance for the converter runs was tried and not kept. With KLU, a 5 ns step limit in fast mode and a shorter reset preamble, one conversion takes 1.56 CPU minutes in place of 2.46 at tt, and the CI run on a clean clone of commit 3791da2, the drawn comparator included, took 13.1 minutes. With the model, the logic bench, the flow and the routed controller in the converter runs, the CI run on a clean clone of commit cee233d took 19.7 minutes and 135 CPU minutes. With the bootstrapped switch, the switch benches, the power-up and memory runs and eight seed pairs in the model bench, the CI run on a clean clone of commit 66e1c35 took 27.6 minutes and 183 CPU minutes, and with the zero switch of commit f54e548 29.2 minutes and 194 CPU minutes, just inside the 30-minute aim. With the controller's kit cells extracted and its routed wires, the CI run on a clean clone of commit 7eb24e5 took 59.0 minutes and 409 CPU minutes, twice the aim (signoff/pending).
    * - DR8
      - At 90% of full scale the end of a decision drives one input device into
        triode, and about 2 mV reaches the top plates.
@@ -211,6 +211,12 @@ from the sign-off run named in section 2 unless another run is named.
        0.2502 (doubled bow) at ss_cold, which fail, and 0.150 to 0.249
        elsewhere, which pass. So a wrong bow of its whole size fails a run,
        only just (bow scaling check, in the README)
+   * - R4
+     - power_fast left out the controller's junction areas, cell wiring and
+       routed wires, with which it gave 116.5 uW at tt.
+     - serious
+     - Extracted kit cells and wires, twelve clock gates, 2 uA load bias.
+     - power_fast, 93.5 uW at tt, commit 7eb24e5
    * - R1
      - Weak pull-ups at ss_cold leave 9 mV of the bit-8 step at the strobe. The
        eight linearity inputs stay at least 96 mV from decisions 2 and 3, so
@@ -225,7 +231,8 @@ from the sign-off run named in section 2 unless another run is named.
 -------
 
 The figures of section 1 come from these runs. The first is the sign-off
-run, and the others are named in the findings.
+run of commit f54e548, the second that of commit 7eb24e5, and the others are
+named in the findings.
 
 .. list-table::
    :header-rows: 1
@@ -235,13 +242,17 @@ run, and the others are named in the findings.
      - Figures
    * - ``signoff run signoff/comparator.toml`` and ``signoff run
        signoff/zansar.toml`` in ``.ci/run``, on a clean clone of commit
-       f54e548, whose circuits, benches and configuration are those of the
-       commit that carries this table
-     - every row's figure at tt, ss_hot, ss_cold and ff_hot, the comparator's
-       from its extraction, the converter codes, gain and power, the model's
-       parameters and the switch's figures (listed in the datasheet), the
-       figures that the t0, delay, noise and switch benches print beside
-       their rows, and the 29.2 minutes of DR7
+       f54e548, before the controller's clock gates, its extracted kit cells
+       and wires, and the 2 uA load-bias branch of the preamplifier
+     - every row's figure at tt, ss_hot, ss_cold and ff_hot quoted in
+       section 1, the comparator's from its extraction, the figures that the
+       t0, delay, noise and switch benches print beside their rows, and the
+       29.2 minutes of DR7
+   * - the same run on a clean clone of commit 7eb24e5, whose circuits,
+       benches and configuration are those of the commit that carries this
+       table
+     - power_fast of R4 and the 59.0 minutes of DR7. Its figures at every
+       corner are those of the datasheet
    * - the noiseless model run again by a script outside the project, from
        the block runs of that run's adc_fast bench at each corner, with the
        measured bow scaled by 0 and by 2

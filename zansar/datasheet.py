@@ -65,7 +65,8 @@ def comparator_figures(run, corner):
 # Electrical characteristics
 # ------------------------------------------------------------------------------
 
-TRANSISTORS = "transistors: extracted comparator, routed controller, schematic DAC, switches and bias"
+TRANSISTORS = ("transistors: extracted comparator, routed controller with its kit cells extracted and its wires, "
+               "schematic DAC, switches and bias")
 SWITCHES = "schematic switches, DAC and bias, extracted comparator as the load"
 SOURCES = {
     "kickback_fast": "extracted comparator, schematic DAC and switches",

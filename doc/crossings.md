@@ -7,28 +7,28 @@ with low passives at 1.98 V and -40 C (ss_low). Rows with mismatch samples are l
 | Row | Limit | ff_high | ss_low | Unit | Status |
 |---|---|---|---|---|---|
 | noise_quiet | at most 0.5 | 0.3154 | 0.1202 | mV rms | met |
-| delay_fast | at most 5 | 3.173 | 3.191 | ns | met |
-| delay_quiet | at most 20 | 12.84 | 10.47 | ns | met |
-| t0_fast | at least 0.7, at most 1.3 | 0.754 | 1.042 |  | met |
-| t0_quiet | at least 0.7, at most 1.3 | 0.8305 | 1.079 |  | met |
-| kickback_fast | at most 1 | 0.2265 | 0.4192 | mV | met |
-| kickback_quiet | at most 1 | 0.097 | 0.1875 | mV | met |
+| delay_fast | at most 5 | 3.14 | 3.107 | ns | met |
+| delay_quiet | at most 20 | 12.53 | 10.16 | ns | met |
+| t0_fast | at least 0.7, at most 1.3 | 0.7669 | 1.031 |  | met |
+| t0_quiet | at least 0.7, at most 1.3 | 0.8079 | 1.075 |  | met |
+| kickback_fast | at most 1 | 0.2195 | 0.3945 | mV | met |
+| kickback_quiet | at most 1 | 0.0853 | 0.1515 | mV | met |
 | switch_ron | at most 4 | 1.734 | 1.136 | kOhm | met |
 | switch_stress | at most 2.08 | 1.809 | fails | V | missed |
-| hold_droop | at most 0.1 | 0.001081 | 0.001252 | LSB | met |
-| switch_sfdr | at least 72 | 81.25 | 82.52 | dB | met |
+| hold_droop | at most 0.1 | 0.001081 | 0.001308 | LSB | met |
+| switch_sfdr | at least 72 | 81.34 | 82.79 | dB | met |
 | preamp_gain | at least 4, at most 8 | 6.001 | 5.317 |  | met |
-| preamp_settling | at most 0.1 | 0.001491 | 0.00548 | LSB | met |
+| preamp_settling | at most 0.1 | 0.001471 | 0.005477 | LSB | met |
 
 switch_stress fails at ss_low, where the discharge stack's upper device exceeds 2.08 V for about 0.2 ns as SAMPLE falls. The switch bench's largest time step, 0.5 ns, is longer than that peak, so its figure there is too low, and the same deck at a 20 ps step gives 2.148 V.
 
 | Figure | ff_high | ss_low | Unit |
 |---|---|---|---|
 | dual-tail gates' common mode before the strobe | 0.9056 | 0.916 | V |
-| lowest gate common mode over t0, fast mode | 0.8378 | 0.8724 | V |
-| mean common source over t0, fast mode | 0.1651 | 0.08875 | V |
-| mean common source over t0, quiet mode | 0.3068 | 0.1853 | V |
-| preamplifier gain-bandwidth over the quiet noise band | 4.318 | 14.54 |  |
-| sampling switch gate's rising edge, 10% to 90% | 5.281 | 3.359 | ns |
-| sampling switch gate drive over VDD while sampling | 0.9455 | 0.9838 |  |
+| lowest gate common mode over t0, fast mode | 0.8324 | 0.8644 | V |
+| mean common source over t0, fast mode | 0.1355 | 0.09152 | V |
+| mean common source over t0, quiet mode | 0.3061 | 0.192 | V |
+| preamplifier gain-bandwidth over the quiet noise band | 4.203 | 14.01 |  |
+| sampling switch gate's rising edge, 10% to 90% | 5.28 | 3.359 | ns |
+| sampling switch gate drive over VDD while sampling | 0.9455 | 0.9839 |  |
 | largest distance of a plate from VREF after zeroing | 0.0011 | 0.0005 | mV |
