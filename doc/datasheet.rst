@@ -538,10 +538,15 @@ net.
 The model's spectrum, the codes and the comparator's modes below are drawn
 by ``make datasheet`` (zansar/datasheet.py) from the output of the run of
 section 5. The transistor spectrum is drawn by ``make spectrum``, outside CI.
-On 64 samples it gives an SNDR of 60.67 dB, an SFDR of 68.4 dB (largest spur
-in bin 17) and an ENOB of 9.79 bits, against 61.09 dB, 67.7 dB and 9.85 bits
-for the noiseless model on the same record, so the transistors lose 0.42 dB
-to what the model leaves out. The run took 18.3 minutes on 8 cores. The delay
+On 64 samples it gives an SNDR of 62.07 dB, an SFDR of 69.5 dB (largest spur
+in bin 17) and an ENOB of 10.02 bits, against 61.09 dB, 67.7 dB and 9.85 bits
+for the noiseless model on the same record. The held samples lag the input by
+about 8.5 ns, so the transistors quantize the same tone at another phase. On 64 samples the quantization error
+depends on that phase: an ideal 10-bit quantizer gives 60.9 to 63.1 dB for
+lags of 0 to 12 ns. The lag was fitted to the transistor codes and the ideal
+quantizer computed by a script outside the project. So the record shows no loss to what
+the model leaves out, and cannot show one below about 2 dB. The run, on commit
+7eb24e5, took 31.8 minutes on 8 cores. The delay
 against overdrive and the layout picture are drawn by ``make plots``, outside
 CI, on commit 7eb24e5.
 
@@ -554,11 +559,11 @@ CI, on commit 7eb24e5.
 .. figure:: transistor_spectrum.png
 
    Spectrum of 64 back-to-back conversions of a -0.5 dBFS sine in bin 29, fast
-   mode at tt, no window, from ``make spectrum`` on commit 92fba67 (eight decks
+   mode at tt, no window, from ``make spectrum`` on commit 7eb24e5 (eight decks
    of eight conversions, each from its own reset), beside the noiseless model's
    codes for the same record. Transistors: extracted comparator, routed
-   controller on the kit's plain cell netlists and without its clock gates,
-   schematic DAC, switches and bias.
+   controller with its kit cells extracted and its wires, schematic DAC,
+   switches and bias.
 
 .. figure:: transistor_codes.png
 

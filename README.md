@@ -26,7 +26,7 @@ zansar is a 10-bit differential SAR ADC hard macro on SKY130 for the housekeepin
 | flow_routed, violations | 0 | 0 | | routed controller |
 | sndr_quiet_stretch (stretch) | at least 59 dB | 59.07 dB, met | ff_hot | model |
 | noise_quiet_stretch (stretch) | at most 0.35 mV rms | 0.359 mV rms, missed | ff_hot | model |
-| transistor spectrum, 64 samples in fast mode (`make spectrum`) | none | SNDR 60.67 dB, SFDR 68.4 dB, ENOB 9.79 | tt | transistors |
+| transistor spectrum, 64 samples in fast mode (`make spectrum`) | none | SNDR 62.07 dB, SFDR 69.5 dB, ENOB 10.02 | tt | transistors |
 | front end at the crossing corners (`make crossings`) | the rows' | every comparator row met, every switch row but switch_stress met; switch_stress fails | ss_low | as above |
 
 The datasheet, `doc/datasheet.rst`, describes the macro for its users: pins, timing, every row with its figure, corner, source and run, and the main curves.
@@ -73,7 +73,7 @@ The model_residue row was checked on the adc_fast runs of the CI run of commit f
 
 model_agreement catches neither change at any corner. model_residue catches the missing bow at tt and ss_cold, by about 0.01 LSB, and the doubled bow only at ss_cold, by 0.0002 LSB. So a run with either error fails, but only just, and a smaller error of the bow would pass. The bow is now 0.32 to 0.55 mV, close to the row's 0.25 LSB (0.44 mV), and at the eight converter inputs it is smaller still, so the row cannot see a bow error much smaller than the whole bow.
 
-`make spectrum` on commit 92fba67, before the controller's clock gates and with its kit cells on their plain netlists, converted 64 samples of a -0.5 dBFS sine in bin 29 back to back in fast mode at tt, as eight decks of eight conversions side by side, in 18.3 minutes on 8 cores. It gave an SNDR of 60.67 dB, an SFDR of 68.4 dB and an ENOB of 9.79 bits on transistors, against 61.09 dB, 67.7 dB and 9.85 bits for the noiseless model on the same record. The datasheet shows both spectra.
+`make spectrum` on commit 7eb24e5 converted 64 samples of a -0.5 dBFS sine in bin 29 back to back in fast mode at tt, as eight decks of eight conversions side by side, in 31.8 minutes on 8 cores. It gave an SNDR of 62.07 dB, an SFDR of 69.5 dB and an ENOB of 10.02 bits on transistors, against 61.09 dB, 67.7 dB and 9.85 bits for the noiseless model on the same record. The held samples lag the input by about 8.5 ns, so the transistors quantize the tone at another phase, and on 64 samples an ideal quantizer alone varies by 2 dB with that phase (datasheet, section 6). The datasheet shows both spectra.
 
 `make crossings` on commit 7eb24e5 met every comparator and switch row where the passives cross the transistors (ff_high and ss_low), but for switch_stress at ss_low, which fails there because the discharge stack's upper device exceeds 2.08 V for about 0.2 ns as SAMPLE falls (datasheet, section 7, and `signoff/pending`).
 
